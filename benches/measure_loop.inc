@@ -1,0 +1,63 @@
+* per-cycle replica delay
+meas tran logic_supply avg v(VDDL) from=0 to=5n
+let half = logic_supply / 2
+let delay = vector(cycles + 1)
+let k = 1
+while k <= cycles
+  meas tran launch when v(xdut.xreplica.ckl)=$&half rise=$&k
+  let stop = launch + 199n
+  let completion = 0
+  meas tran completion when v(xdut.xreplica.mux)=$&half fall=1 from=$&launch to=$&stop
+  if completion > 0
+    let delay[k] = completion - launch
+  else
+    let delay[k] = 200n
+  end
+  let k = k + 1
+end
+
+* settled delay and error over the last 20 cycles
+let settled = mean(delay[cycles - 19, cycles])
+let delay_error_pct = 100 * abs(settled - 100n) / 100n
+let settled_delay_ns = settled * 1e9
+
+* lock, the first cycle after EN from which every completion stays within 1 ns
+let lock_cycle = cycles + 1
+let k = cycles
+let inside = 1
+while k >= first
+  if inside > 0
+    if abs(delay[k] - settled) <= 1n
+      let lock_cycle = k
+    else
+      let inside = 0
+    end
+  end
+  let k = k - 1
+end
+let quiet_cycles = cycles - lock_cycle + 1
+let locked = (quiet_cycles >= 40) * (delay_error_pct <= 4)
+
+* A loop that settles far from 100 ns has not locked, so its lock count reads past the run.
+let lock_cycles = lock_cycle - first + 1
+if delay_error_pct > 4
+  let lock_cycles = cycles - first + 2
+end
+
+* well and supply over the last 20 cycles
+let from = 10n + (cycles - 20) * 200n
+let to = 10n + cycles * 200n
+meas tran well_v avg v(VPW_REPLICA) from=$&from to=$&to
+meas tran pad_v avg v(WELL_TEST) from=$&from to=$&to
+meas tran supply_a avg i(vdda_source) from=$&from to=$&to
+let well_mv = 1000 * well_v
+let pad_mv = 1000 * pad_v
+let supply_current_ua = -1e6 * supply_a
+
+echo "settled_delay_ns = $&settled_delay_ns"
+echo "delay_error_pct = $&delay_error_pct"
+echo "lock_cycles = $&lock_cycles"
+echo "locked = $&locked"
+echo "well_mv = $&well_mv"
+echo "pad_mv = $&pad_mv"
+echo "supply_current_ua = $&supply_current_ua"

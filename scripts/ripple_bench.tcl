@@ -1,0 +1,55 @@
+# Ripple bench: supply square waves on a locked loop
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here loop_run.tcl]
+
+set folder [looprun::environment SIGNOFF_DIR]
+set header [looprun::environment SIGNOFF_HEADER]
+set corner [looprun::environment SIGNOFF_CORNER]
+
+# Each corner's code and its expected lock, estimated from replica sweeps at the corner; the trim bench is not run here.
+set estimates {
+    tt      {code 8 preset 0.20}
+    ss_cold {code 8 preset 0.20}
+    ff_hot  {code 8 preset 0.20}
+}
+if {![dict exists $estimates $corner]} {
+    error "ripple: no code estimate for corner $corner"
+}
+set code [dict get $estimates $corner code]
+set preset [dict get $estimates $corner preset]
+looprun::say "ripple: corner $corner, estimated code $code"
+
+# Settle 40 cycles, then 20 us of noise; read the last 5 us against the quiet mean before it.
+set noise_start 8.01e-6
+set window {23.01u 28.01u}
+set runs {}
+foreach phase {0 100e-9} {
+    set extra [list \
+        "meas tran ripple_v pp v(VPW_REPLICA) from=[lindex $window 0] to=[lindex $window 1]" \
+        "meas tran noisy_v avg v(VPW_REPLICA) from=[lindex $window 0] to=[lindex $window 1]" \
+        "meas tran quiet_v avg v(VPW_REPLICA) from=6.01u to=8.01u" \
+        "let ripple_mv = 1000 * ripple_v" \
+        "let shift_mv = 1000 * (noisy_v - quiet_v)" \
+        "echo \"ripple_mv = \$&ripple_mv\"" \
+        "echo \"shift_mv = \$&shift_mv\""]
+    set options [looprun::options header $header code $code cycles 140 enable_at 1n first 1 preset $preset \
+        noise_at [expr {$noise_start + $phase}] noise_logic 0.050 noise_analog 0.020 extra $extra]
+    lappend runs ripple_phase[expr {$phase > 0}] $options
+}
+
+# Run both noise phases at once, then take the worst.
+set worst_ripple -1
+set worst_shift 0
+foreach {name values} [looprun::simulate_all $folder $runs] {
+    set values [looprun::figures $values {ripple_mv shift_mv}]
+    looprun::say "$name: ripple [dict get $values ripple_mv] mV, shift [dict get $values shift_mv] mV"
+    if {[dict get $values ripple_mv] > $worst_ripple} {
+        set worst_ripple [dict get $values ripple_mv]
+    }
+    if {abs([dict get $values shift_mv]) > abs($worst_shift)} {
+        set worst_shift [dict get $values shift_mv]
+    }
+}
+looprun::say "ripple_mv = $worst_ripple"
+looprun::say "shift_mv = $worst_shift"

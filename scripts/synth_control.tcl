@@ -1,0 +1,13 @@
+# control synthesis
+set liberty $::env(LIBERTY)
+set out $::env(OUT)
+
+yosys read_slang rtl/control.sv
+yosys hierarchy -check -top control
+yosys synth -top control -flatten
+yosys dfflibmap -liberty $liberty
+yosys abc -liberty $liberty
+yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+yosys opt_clean -purge
+yosys stat -liberty $liberty
+yosys write_verilog -noattr $out
