@@ -38,10 +38,10 @@ end
 let quiet_cycles = cycles - lock_cycle + 1
 let locked = (quiet_cycles >= 40) * (delay_error_pct <= 4)
 
-* A loop that settles far from 100 ns has not locked, so its lock count reads past the run.
+* A loop that settles far from 100 ns has not locked, and its lock count reads 1000.
 let lock_cycles = lock_cycle - first + 1
 if delay_error_pct > 4
-  let lock_cycles = cycles - first + 2
+  let lock_cycles = 1000
 end
 
 * well and supply over the last 20 cycles

@@ -24,7 +24,7 @@ xclock_dummy FB VDDA VSS control_clock_load
 xdetector REF FB RUN UP UPB DN DNB VDDA VSS phase_detector
 xlimit C1 VDDL UPOK NBIAS PBIAS VDDA VSS well_limit
 xpump UP UPB DN DNB UPOK C1 NBIAS PBIAS VDDA VSS charge_pump
-xfilter C1 C2 RUN_N VSS loop_filter
+xfilter C1 C2 VPW RUN_N VSS loop_filter
 
 * well driver as a unity follower
 xdriver C2 VPW VPW PBIAS NBIAS VDDA VSS well_driver

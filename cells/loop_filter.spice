@@ -1,6 +1,6 @@
 * loop filter
 
-.subckt loop_filter C1 C2 RUN_N VSS
+.subckt loop_filter C1 C2 VPW RUN_N VSS
 
 * C1 at the pump output, 6 x 1.67 pF
 xc1a C1 VSS sky130_fd_pr__cap_mim_m3_1 w=28.55 l=28.55
@@ -23,6 +23,9 @@ xc2b C2 VSS sky130_fd_pr__cap_mim_m3_1 w=25.8 l=25.8
 * reset switches
 xclear1 C1 RUN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties C1 in a few us and leaks pA hot; a short RUN dip takes little charge
 xclear2 C2 RUN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to the C1 switch
+
+* The well clamp holds VPW at 0 V while RUN is low, also while the driver starts up with the supplies.
+xclear_well VPW RUN_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 20 mV against the driver's 14 uA pull-up
 
 * node wire estimates
 cc1_wire C1 VSS 20f $ wire estimate

@@ -34,7 +34,7 @@ xtrue_n OUT A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.1
 
 * clock buffer
 xclock_in_p NCK BCLK VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclock_in_n NCK BCLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ NCK launches both CKL and EV
+xclock_in_n NCK BCLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as slow as the CKL pull-down, so CKL keeps the clock's 50% duty
 xclock_out_p CKL NCK VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclock_out_n CKL NCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ weak, so CKL falls about as slowly as the mux node and the two driver delays match
 

@@ -20,20 +20,20 @@ set code [dict get $estimates $corner code]
 set preset [dict get $estimates $corner preset]
 looprun::say "ripple: corner $corner, estimated code $code"
 
-# Settle 40 cycles, then 20 us of noise; read the last 5 us against the quiet mean before it.
-set noise_start 8.01e-6
-set window {23.01u 28.01u}
+# Settle 30 cycles, then 10 us of noise; read the last 5 us against the quiet mean before it.
+set noise_start 6.01e-6
+set window {11.01u 16.01u}
 set runs {}
 foreach phase {0 100e-9} {
     set extra [list \
         "meas tran ripple_v pp v(VPW_REPLICA) from=[lindex $window 0] to=[lindex $window 1]" \
         "meas tran noisy_v avg v(VPW_REPLICA) from=[lindex $window 0] to=[lindex $window 1]" \
-        "meas tran quiet_v avg v(VPW_REPLICA) from=6.01u to=8.01u" \
+        "meas tran quiet_v avg v(VPW_REPLICA) from=4.01u to=6.01u" \
         "let ripple_mv = 1000 * ripple_v" \
         "let shift_mv = 1000 * (noisy_v - quiet_v)" \
         "echo \"ripple_mv = \$&ripple_mv\"" \
         "echo \"shift_mv = \$&shift_mv\""]
-    set options [looprun::options header $header code $code cycles 140 enable_at 1n first 1 preset $preset \
+    set options [looprun::options header $header code $code cycles 80 enable_at 1n first 1 preset $preset \
         noise_at [expr {$noise_start + $phase}] noise_logic 0.050 noise_analog 0.020 extra $extra]
     lappend runs ripple_phase[expr {$phase > 0}] $options
 }

@@ -9,25 +9,44 @@ set corner_header [looprun::environment SIGNOFF_HEADER]
 set trim_header [looprun::header_at $corner_header [file join $folder trim_header.spice] 27 1.8 0.55]
 
 # Read the pad after a lock at the trim conditions, from a well preset near the expected lock.
-proc reading {code preset} {
-    global folder trim_header
-    set options [looprun::options header $trim_header code $code cycles 60 enable_at 1n first 1 preset $preset]
-    set values [looprun::simulate $folder reading$code $options]
+proc reading_options {code preset} {
+    global trim_header
+    return [looprun::options header $trim_header code $code cycles 40 enable_at 1n first 1 preset $preset]
+}
+
+proc pad_volts {values code} {
     set volts [expr {[dict get [looprun::figures $values pad_mv] pad_mv] / 1000.0}]
     looprun::say "reading_code${code}_mv = [format %.2f [expr {$volts * 1000}]]"
     return $volts
 }
 
-# read code 8, then the code or pair that brackets the target
-set first [reading 8 0.20]
+# Read code 8 with both of its neighbours at once, since the plan picks one of them after code 8.
+set found [looprun::simulate_all $folder [list \
+    reading8 [reading_options 8 0.20] reading4 [reading_options 4 0.12] reading12 [reading_options 12 0.28]]]
+set volts(8) [pad_volts [dict get $found reading8] 8]
+set volts(4) [pad_volts [dict get $found reading4] 4]
+set volts(12) [pad_volts [dict get $found reading12] 12]
+
+# A clipped first reading needs a pair at the far end.
 set readings {}
-set plan [trim::plan 8 $first]
+set plan [trim::plan 8 $volts(8)]
 if {[llength $plan] == 1} {
-    lappend readings [list 8 $first]
+    lappend readings [list 8 $volts(8)]
+}
+set more {}
+foreach code $plan {
+    if {![info exists volts($code)]} {
+        lappend more reading$code [reading_options $code [expr {$code < 8 ? 0.30 : 0.10}]]
+    }
+}
+if {[llength $more]} {
+    foreach {name values} [looprun::simulate_all $folder $more] {
+        set code [string range $name 7 end]
+        set volts($code) [pad_volts $values $code]
+    }
 }
 foreach code $plan {
-    set guess [expr {min(0.40, max(0.05, $first + 0.020 * ($code - 8)))}]
-    lappend readings [list $code [reading $code $guess]]
+    lappend readings [list $code $volts($code)]
 }
 lassign [trim::choose $readings] code exact step
 looprun::say "code = $code"
@@ -35,7 +54,7 @@ looprun::say "exact_code = [format %.3f $exact]"
 looprun::say "step_mv = [format %.2f [expr {$step * 1000}]]"
 
 # lock at the corner from a well at 0 V with the chosen code
-set options [looprun::options header $corner_header code $code cycles 194]
+set options [looprun::options header $corner_header code $code cycles 104]
 set values [looprun::simulate $folder lock $options]
 foreach {name value} [looprun::figures $values {delay_error_pct well_mv lock_cycles locked settled_delay_ns supply_current_ua}] {
     looprun::say "$name = $value"
