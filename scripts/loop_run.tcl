@@ -58,11 +58,12 @@ proc looprun::header_at {source target temp vdd vddl} {
     return $target
 }
 
-# Take every "name = number" line of a log. A name printed twice keeps its last value.
+# Take every "name = number" line of a log. A name printed twice keeps its last value, and one printed
+# with nothing or no number after it (an undefined vector) reads nan.
 proc looprun::values {text} {
     set found {}
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$} $line -> name value]} {
             if {[string is double -strict $value] && ![string match -nocase *nan* $value]} {
                 dict set found $name $value
             } else {
@@ -122,11 +123,12 @@ proc looprun::write_deck {folder name options} {
     return $path
 }
 
-# Check a finished run's log and take its values.
+# Check a finished run's log and take its values. Only a completion missing from its cycle, which
+# a killed cycle gives, is an expected error.
 proc looprun::finish {name log} {
     set text [read_file $log]
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b} $line] && ![regexp -nocase {error: measure\s+(completion|launch)\M} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\M} $line] && ![regexp -nocase {error: measure\s+completion\s+when\(WHEN\)\s*:\s*out of interval} $line]} {
             error "looprun: $name: $line; see $log"
         }
     }
@@ -184,6 +186,21 @@ proc looprun::drain {channel} {
 # Write and run one deck.
 proc looprun::simulate {folder name options} {
     return [lindex [simulate_all $folder [list $name $options]] 1]
+}
+
+# Return the largest of a figure over several runs, or the one of largest magnitude.
+proc looprun::worst {runs name {how largest}} {
+    set worst {}
+    foreach {run values} $runs {
+        set value [dict get [figures $values $name] $name]
+        if {$worst eq "" || ($how eq "largest" && $value > $worst) || ($how eq "magnitude" && abs($value) > abs($worst))} {
+            set worst $value
+        }
+    }
+    if {$worst eq ""} {
+        error "looprun: no run gave $name"
+    }
+    return $worst
 }
 
 # defaults of a run

@@ -39,17 +39,10 @@ foreach phase {0 100e-9} {
 }
 
 # Run both noise phases at once, then take the worst.
-set worst_ripple -1
-set worst_shift 0
-foreach {name values} [looprun::simulate_all $folder $runs] {
+set found [looprun::simulate_all $folder $runs]
+foreach {name values} $found {
     set values [looprun::figures $values {ripple_mv shift_mv}]
     looprun::say "$name: ripple [dict get $values ripple_mv] mV, shift [dict get $values shift_mv] mV"
-    if {[dict get $values ripple_mv] > $worst_ripple} {
-        set worst_ripple [dict get $values ripple_mv]
-    }
-    if {abs([dict get $values shift_mv]) > abs($worst_shift)} {
-        set worst_shift [dict get $values shift_mv]
-    }
 }
-looprun::say "ripple_mv = $worst_ripple"
-looprun::say "shift_mv = $worst_shift"
+looprun::say "ripple_mv = [looprun::worst $found ripple_mv]"
+looprun::say "shift_mv = [looprun::worst $found shift_mv magnitude]"

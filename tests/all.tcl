@@ -2,7 +2,9 @@
 
 package require tcltest
 namespace import ::tcltest::*
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -verbose {start pass error}
+set here [file dirname [file normalize [info script]]]
+file mkdir [file join $here .. build test tmp]
+configure -testdir $here -tmpdir [file join $here .. build test tmp] -singleproc 1 -verbose {start pass error}
 
 # keep the totals, which the last cleanupTests holds for every file
 set passed 0
@@ -14,5 +16,5 @@ proc tcltest::cleanupTestsHook {} {
 }
 
 runAllTests
-puts "trim: $passed passed, $failed failed"
+puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed == 0}]

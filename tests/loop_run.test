@@ -1,0 +1,68 @@
+# Closed-loop run helper tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts loop_run.tcl]
+
+proc case_text {name} {
+    return [looprun::read_file [file join $::here cases loop_run $name]]
+}
+
+# values from a log
+test values-known {figures of a log with a known answer} -body {
+    set values [looprun::values [case_text known.log]]
+    list [dict get $values delay_error_pct] [dict get $values lock_cycles] [dict get $values well_mv]
+} -result {1.25 37 201.5}
+
+test values-repeated {a name printed twice keeps its last value} -body {
+    dict get [looprun::values "well_mv = 100\nwell_mv = 200\n"] well_mv
+} -result 200
+
+test figures-garbled {a garbled figure fails} -body {
+    looprun::figures [looprun::values [case_text garbled.log]] {delay_error_pct lock_cycles}
+} -returnCodes error -result {looprun: lock_cycles has no value}
+
+test figures-missing {a missing figure fails} -body {
+    looprun::figures [looprun::values [case_text known.log]] {ripple_mv}
+} -returnCodes error -result {looprun: the run printed no ripple_mv}
+
+test figures-empty {an empty log fails} -body {
+    looprun::figures [looprun::values ""] {well_mv}
+} -returnCodes error -result {looprun: the run printed no well_mv}
+
+# worst of several runs
+test worst-largest {the larger ripple wins in either order} -body {
+    set low {ripple_mv 1.5 shift_mv 3.0}
+    set high {ripple_mv 2.5 shift_mv -4.0}
+    list [looprun::worst [list a $low b $high] ripple_mv] [looprun::worst [list b $high a $low] ripple_mv]
+} -result {2.5 2.5}
+
+test worst-magnitude {the shift of larger magnitude wins in either order, sign kept} -body {
+    set low {ripple_mv 1.5 shift_mv 3.0}
+    set high {ripple_mv 2.5 shift_mv -4.0}
+    list [looprun::worst [list a $low b $high] shift_mv magnitude] [looprun::worst [list b $high a $low] shift_mv magnitude]
+} -result {-4.0 -4.0}
+
+test worst-missing {a run without the figure fails} -body {
+    looprun::worst [list a {shift_mv 1}] ripple_mv
+} -returnCodes error -result {looprun: the run printed no ripple_mv}
+
+# header at the trim conditions
+test header-at {the trim header keeps the models and moves temperature and supplies} -setup {
+    set source [makeFile ".lib models tt\n.temp 70\n.param vdd=1.98\n.param vddl=0.58\n" corner_header.spice]
+    set target [file join [temporaryDirectory] trim_header.spice]
+} -body {
+    looprun::header_at $source $target 27 1.8 0.55
+    looprun::read_file $target
+} -result ".lib models tt\n.temp 27\n.param vdd=1.8\n.param vddl=0.55\n"
+
+test header-missing {a header without the logic supply fails} -setup {
+    set source [makeFile ".lib models tt\n.temp 70\n.param vdd=1.98\n" short_header.spice]
+    set target [file join [temporaryDirectory] trim_header.spice]
+} -body {
+    looprun::header_at $source $target 27 1.8 0.55
+} -returnCodes error -match glob -result {looprun: the header * sets no vddl}
+
+cleanupTests

@@ -1,0 +1,87 @@
+# Loop measurement tests on known waveforms
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts loop_run.tcl]
+set measure [file normalize [file join $here .. benches measure_loop.inc]]
+
+# Write a deck whose launch node and mux node follow known delays, one per cycle (0 for no completion).
+proc known_deck {name delays {mux_node MUX}} {
+    set cycles [llength $delays]
+    set points [list 0 0.55]
+    set cycle 0
+    foreach delay $delays {
+        set launch [expr {10.5 + 200.0 * $cycle}]
+        if {$delay > 0} {
+            set fall [expr {$launch + $delay}]
+            lappend points [format %.3fn [expr {$fall - 0.5}]] 0.55 [format %.3fn [expr {$fall + 0.5}]] 0
+            lappend points [format %.3fn [expr {$launch + 185.0}]] 0 [format %.3fn [expr {$launch + 186.0}]] 0.55
+        }
+        incr cycle
+    }
+    set stop [expr {10 + 200 * $cycles + 1}]
+    set deck [list "* known loop waveforms" \
+        ".subckt fake_replica" \
+        "vlaunch CKL 0 PULSE(0 0.55 10n 1n 1n 99n 200n)" \
+        "vmux $mux_node 0 PWL([join $points { }])" \
+        ".ends fake_replica" \
+        ".subckt fake_macro" \
+        "xreplica fake_replica" \
+        ".ends fake_macro" \
+        "xdut fake_macro" \
+        "vlogic VDDL 0 0.55" \
+        "vdda_source VDDA 0 1.8" \
+        "rload VDDA 0 100k" \
+        "vwell VPW_REPLICA 0 0.2" \
+        "vpad WELL_TEST 0 0.19" \
+        ".tran 1n ${stop}n" \
+        ".control" \
+        "run" \
+        "let cycles = $cycles" \
+        "let first = 5" \
+        ".include \"$::measure\"" \
+        ".endc" \
+        ".end"]
+    set path [file join [temporaryDirectory] $name.sp]
+    looprun::write_file $path "[join $deck \n]\n"
+    return $path
+}
+
+proc run_deck {path} {
+    set log [file rootname $path].log
+    catch {exec ngspice -b $path > $log 2>@1}
+    return [looprun::finish [file tail $path] $log]
+}
+
+# Four cycles before EN, a slew, then 101 ns from cycle 10 on.
+set settling [concat {0 0 0 0 160 140 120 104 102.5} [lrepeat 21 101.0]]
+
+test known-lock {settled delay, error and lock cycle of a known run} -body {
+    set values [run_deck [known_deck known $settling]]
+    list [format %.2f [dict get $values settled_delay_ns]] [format %.2f [dict get $values delay_error_pct]] \
+        [dict get $values lock_cycles] [dict get $values locked] [format %.1f [dict get $values well_mv]] \
+        [format %.1f [dict get $values pad_mv]] [format %.1f [dict get $values supply_current_ua]]
+} -result {101.00 1.00 6 0 200.0 190.0 18.0}
+
+test known-early {a settled delay short of 100 ns counts as an error of the same size} -body {
+    set values [run_deck [known_deck early [concat {0 0 0 0 60 80} [lrepeat 24 97.0]]]]
+    list [format %.2f [dict get $values delay_error_pct]] [dict get $values lock_cycles]
+} -result {3.00 3}
+
+test known-off {a loop that settles 6 ns off reads 1000 lock cycles and no lock} -body {
+    set values [run_deck [known_deck off [concat {0 0 0 0} [lrepeat 26 106.0]]]]
+    list [format %.2f [dict get $values delay_error_pct]] [dict get $values lock_cycles] [dict get $values locked]
+} -result {6.00 1000 0}
+
+test known-killed {cycles without a completion read 200 ns} -body {
+    set values [run_deck [known_deck killed [lrepeat 30 0]]]
+    list [format %.2f [dict get $values settled_delay_ns]] [dict get $values lock_cycles]
+} -result {200.00 1000}
+
+test missing-node {a run without the mux node fails} -body {
+    run_deck [known_deck missing $settling MUX_OTHER]
+} -returnCodes error -match glob -result {looprun: missing.sp: *}
+
+cleanupTests
