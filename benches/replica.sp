@@ -43,14 +43,14 @@ vbias_supply bias_supply 0 {vdd}
 ibias bias_supply IBIAS 1u
 rbias bias_supply IBIAS 100meg
 
-* Force the well and the pump output together in six steps of two cycles, 0.10 to 0.35 V, after a first cycle.
+* Force the well and the pump output together in eight steps of two cycles, 0.05 to 0.40 V, after a first cycle.
 * Each step changes 30 ns after a launch, so the second cycle of each step is clean.
-vwell_force VPW_REPLICA 0 PWL(0 0.10
-+ 640n 0.10 645n 0.15 1040n 0.15 1045n 0.20 1440n 0.20 1445n 0.25
-+ 1840n 0.25 1845n 0.30 2240n 0.30 2245n 0.35)
-vpump_force pump_out 0 PWL(0 0.10
-+ 640n 0.10 645n 0.15 1040n 0.15 1045n 0.20 1440n 0.20 1445n 0.25
-+ 1840n 0.25 1845n 0.30 2240n 0.30 2245n 0.35)
+vwell_force VPW_REPLICA 0 PWL(0 0.05
++ 640n 0.05 645n 0.10 1040n 0.10 1045n 0.15 1440n 0.15 1445n 0.20 1840n 0.20 1845n 0.25
++ 2240n 0.25 2245n 0.30 2640n 0.30 2645n 0.35 3040n 0.35 3045n 0.40)
+vpump_force pump_out 0 PWL(0 0.05
++ 640n 0.05 645n 0.10 1040n 0.10 1045n 0.15 1440n 0.15 1445n 0.20 1840n 0.20 1845n 0.25
++ 2240n 0.25 2245n 0.30 2640n 0.30 2645n 0.35 3040n 0.35 3045n 0.40)
 vpump_sense pump_out C1 0
 
 * macro blocks on the loop's path
@@ -66,13 +66,13 @@ xlimit C1 VDDL UPOK NBIAS PBIAS VDDA 0 well_limit
 xpump UP UPB DN DNB UPOK C1 NBIAS PBIAS VDDA 0 charge_pump
 
 .save v(VDDL) v(xreplica.ckl) v(xreplica.mux) v(xreplica.ev) i(vpump_sense) v(VPW_REPLICA)
-.tran 0.5n 2.64u
+.tran 0.5n 3.44u
 
 .control
 run
 meas tran logic_supply avg v(VDDL) from=0 to=5n
 let half = logic_supply / 2
-let steps = 6
+let steps = 8
 let well = vector(steps)
 let charge = vector(steps)
 let delay = vector(steps)
@@ -92,7 +92,7 @@ while step < steps
   meas tran kill_at when v(xreplica.ev)=$&half fall=1 from=$&fall_at to=$&stop
   let kill_delay_ns = (kill_at - fall_at) * 1e9
   echo "kill_delay_ns = $&kill_delay_ns"
-  let well[step] = 0.10 + 0.05 * step
+  let well[step] = 0.05 + 0.05 * step
   let charge[step] = -charge_c
   if completion > 0
     let delay[step] = completion - launch
@@ -123,7 +123,7 @@ if found > 0
   echo "well_locked_mv = $&well_locked_mv"
   echo "lock_delay_error_pct = $&lock_delay_error_pct"
 else
-  echo "replica: the net pump charge does not cross zero between 0.10 and 0.35 V"
+  echo "replica: the net pump charge does not cross zero between 0.05 and 0.40 V"
 end
 .endc
 .end

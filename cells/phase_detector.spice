@@ -7,7 +7,7 @@ xref_invert_n REF_B REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 xref_invert_p REF_B REF VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * REF armed while high
-* Arming waits for the inverted input to fall first. Armed straight from REF, the latch raced the inverter on a rising edge and set its output for a whole cycle.
+* Arming waits for the inverted input to fall first, so a rising REF can never set the output latch.
 xref_delay_n REF_DELAYED REF_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xref_delay_p REF_DELAYED REF_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xref_arm_set_na REF_ARMED_N REF_DELAYED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -42,7 +42,7 @@ xfb_invert_n FB_B FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122
 xfb_invert_p FB_B FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * FB armed while high
-* Arming waits for the inverted input to fall first. Armed straight from FB, the latch raced the inverter on a rising edge and set its output for a whole cycle.
+* Arming waits for the inverted input to fall first, so a rising FB can never set the output latch.
 xfb_delay_n FB_DELAYED FB_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfb_delay_p FB_DELAYED FB_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfb_arm_set_na FB_ARMED_N FB_DELAYED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and got only the requirements and the plan. Each finding was worked as a concrete case and the plan was fixed. A second review of the revised plan added the last four rows. Rows whose test is a pending row name it as it stands in ``signoff/pending``.
+The plan was reviewed before design by reviewers who had no part in it and got only the requirements and the plan. Each finding was worked as a concrete case and the plan was fixed. A second review of the revised plan added the last four rows. Where the test is a row that is not met or not built yet, the row stands in the pending list under the same name.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@ The plan was reviewed before design by reviewers who had no part in it and got o
    * - Trimmed to 0.20 V at 27 C and 0.55 V, an ff die at 70 C and 0.58 V needs a well near or below 0.05 V
      - serious
      - Minimum-length discharge devices in fingers of at most 7.5 um, NMOS at least 90% of a stage's delay, and a well-range budget (ff_hot at least 0.08 V, ss_cold at most 0.37 V after trim). Likely out of reach at ff_hot, because the well cannot go below 0 V.
-     - Replica runs at ff 27 C/0.55 V against 70 C/0.58 V and at ss 27 C/0.55 V against 0 C/0.52 V (``doc/notes/replica-well-range.md``); rows ``well_after_trim`` and ``delay_error_after_trim``
+     - Replica runs at ff 27 C/0.55 V against 70 C/0.58 V and at ss 27 C/0.55 V against 0 C/0.52 V (design note on the replica well range); rows ``well_after_trim`` and ``delay_error_after_trim``
    * - The delay figure read the reference path, the shifters' loads differed and clock-buffer skew was not counted
      - serious
      - Identical driver chains, shifters and buffers on MUX and CKL, the control clock taken from the REF buffer with a matched dummy on FB, and d = t(MUX falls) - t(CKL rises)

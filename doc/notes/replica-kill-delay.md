@@ -44,3 +44,7 @@ The average VDDA current of the kill path is 0.36 µA at ss, 0.48 µA at tt and 
 - At ss, 0 C, 0.52 V with the REF pulse and the well at 0.40 V, stages 1 to 9 are still high 1 ns before the next launch. CKL falls about 25 ns after BCLK there, so a 53 ns kill leaves about 22 ns of precharge, and the stage output inverters reset through nfet_01v8_lvt at the same 26 nA/µm.
 - The REF spread alone nearly fills the 30 to 55 ns window. A shifter and driver pair within its own delay budget is needed before Tk can move back toward 40 ns.
 - The sense crowbar current is over 0.5 µA at ff.
+
+## After the driver and clock-buffer changes
+
+Once the replica's drivers were rebuilt (see the note on the replica drivers), REF fell 8.6 ns after CKL at tt instead of 25.8 ns. The ramp capacitor went from 2 by 2 um to 2.4 by 2.4 um, which puts Tk at 41.7 ns at tt in the replica delay deck and 40.6 to 43.0 ns over the forced well steps of the replica bench. The corners have not been rerun on this version, and the driver problem at ss, 0 C, 0.52 V above is still open there.
