@@ -38,11 +38,17 @@ end
 let quiet_cycles = cycles - lock_cycle + 1
 let locked = (quiet_cycles >= 40) * (delay_error_pct <= 4)
 
-* A loop that settles far from 100 ns has not locked, and its lock count reads 1000.
+* A loop that settles far from 100 ns, or whose last cycle is still more than 1 ns off, has not
+* locked, and its lock count reads 1000.
 let lock_cycles = lock_cycle - first + 1
 if delay_error_pct > 4
   let lock_cycles = 1000
 end
+if lock_cycle > cycles
+  let lock_cycles = 1000
+end
+let settled_spread_ns = (vecmax(delay[cycles - 19, cycles]) - vecmin(delay[cycles - 19, cycles])) * 1e9
+echo "settled_spread_ns = $&settled_spread_ns"
 
 * well and supply over the last 20 cycles
 let from = 10n + (cycles - 20) * 200n

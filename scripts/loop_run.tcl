@@ -163,7 +163,7 @@ proc looprun::simulate_all {folder runs} {
         }
         lappend found $name [finish $name $log]
     }
-    say "looprun: [llength $found] runs took [expr {[clock seconds] - $start}] s"
+    say "looprun: [expr {[llength $found] / 2}] runs took [expr {[clock seconds] - $start}] s"
     return $found
 }
 

@@ -80,6 +80,11 @@ test known-killed {cycles without a completion read 200 ns} -body {
     list [format %.2f [dict get $values settled_delay_ns]] [dict get $values lock_cycles]
 } -result {200.00 1000}
 
+test known-ringing {a loop still moving by more than 1 ns at its last cycle has not locked} -body {
+    set values [run_deck [known_deck ringing [concat {0 0 0 0} {*}[lrepeat 13 {99.0 103.0}]]]]
+    list [format %.2f [dict get $values delay_error_pct]] [dict get $values lock_cycles] [format %.2f [dict get $values settled_spread_ns]]
+} -result {1.00 1000 4.00}
+
 test missing-node {a run without the mux node fails} -body {
     run_deck [known_deck missing $settling MUX_OTHER]
 } -returnCodes error -match glob -result {looprun: missing.sp: *}

@@ -16,22 +16,23 @@ You need the `signoff` command, which this project uses as its sign-off, togethe
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/globodybias.toml BENCH --corner tt` on the commit that adds this table. The whole configuration over every corner runs in CI, and `signoff/pending` lists each row that is not met there, with its reason and best figure.
+Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/globodybias.toml BENCH` on the commit that adds this table, at tt unless a corner is named. The loop figures come from the deck that `signoff sim` wrote for the loop bench, run to the end by ngspice by hand after the command's own time-out on a loaded machine. The whole configuration over every corner runs in CI, and `signoff/pending` lists each row that is not met there, with its reason and best figure.
 
-| Row | Limit | Typical | Run |
+| Row | Limit | Figure | Run |
 |---|---|---|---|
-| Delay error, code 8, lock from a 0 V well | at most 4% | see below | `loop` at tt |
-| Lock from enable, code 8 | at most 150 cycles | see below | `loop` at tt |
-| Analog supply current | at most 40 uA | see below | `loop` at tt |
-| Driver phase margin, well 0.05 and 0.40 V | at least 55 deg | 70.4 deg | `well_driver` at tt |
-| Driver unity-gain frequency | at most 200 kHz | 154.5 kHz | `well_driver` at tt |
-| Detector and pump offset, well 0.05 and 0.40 V | at most 0.5 ns | 0.39 ns | `detector` at tt |
-| Kill delay, well forced 0.10 to 0.35 V | 30 to 55 ns | 40.6 to 43.0 ns | `replica` at tt |
-| Well with EN low and no clock after power-up | at most 20 mV | 16.8 mV | `powerup` at tt |
+| Delay error, code 8, from a 0 V well | at most 4% | 1.99% (settled delay 102.0 ns) | `loop`, by hand |
+| Lock from enable, code 8 | at most 150 cycles | not locked within 1 ns after 100 cycles | `loop`, by hand |
+| Well at the end of the run, code 8 | | 212.9 mV | `loop`, by hand |
+| Analog supply current | at most 40 uA | 28.3 uA | `loop`, by hand |
+| Driver phase margin, well 0.05 and 0.40 V | at least 55 deg | 70.4 deg | `well_driver` |
+| Driver unity-gain frequency | at most 200 kHz | 154.5 kHz | `well_driver` |
+| Detector and pump offset, well 0.05 and 0.40 V | at most 0.5 ns | 0.39 ns (1.15 ns at ff_hot) | `detector` |
+| Kill delay, well forced 0.05 to 0.40 V | 30 to 55 ns | 40.5 to 43.3 ns (58.0 to 70.7 ns at ss_cold) | `replica` |
+| Well with EN low and no clock after power-up | at most 20 mV | 16.8 mV (26.8 mV at ff_hot) | `powerup` |
 
 ## Getting started
 
-Build the control logic's transistor netlist and run the whole macro at typical, code 8, from a well at 0 V (about 25 minutes of one core):
+Build the control logic's transistor netlist and run the whole macro at typical, code 8, from a well at 0 V (about 27 minutes of one core):
 
 ```
 make
