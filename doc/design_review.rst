@@ -86,7 +86,7 @@ The plan was reviewed before design by reviewers who had no part in it and got o
    * - The well limit at 0.8 VDDL lets the well settle near 0.46 V at VDDL 0.58 V, above the specification's 0.40 V
      - serious
      - Open. A reference that does not follow VDDL, between 0.37 and 0.40 V with offset and overshoot, is not built yet.
-     - Row ``long_code_well_range`` (code 15 at ss, VDDL 0.52 and 0.58 V, at most 0.40 V), pending
+     - Row ``long_code_well_range`` (code 15 at ss_cold, VDDL 0.52 and 0.58 V, at most 0.40 V). It passes there only because the well does not follow C1 at that corner (pending item ``well_follow_ss_cold``), and the reference is the pending item ``well_limit_reference``
    * - Codes 4 and 12 cannot both lock inside the readable range at every process
      - serious
      - The trim reads code 8 first, then code 12 below 0.20 V or code 4 above it, and a clipped first reading takes codes 12 and 15 or 0 and 4
@@ -94,4 +94,4 @@ The plan was reviewed before design by reviewers who had no part in it and got o
    * - The model bench had no temperature ramp and compared the wells at the model's own code
      - serious
      - The model is not built yet. Its sweeps must cover 0, 27 and 70 C and both VDDL ends, it must run the ramp, and the wells must be compared at the code that the transistor trim found.
-     - Row ``model_agreement``, pending
+     - Row ``model_agreement``, pending until the model is built

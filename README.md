@@ -16,7 +16,7 @@ You need the `signoff` command, which this project uses as its sign-off, togethe
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/globodybias.toml BENCH` on the commit that adds this table, at tt unless a corner is named. The loop figures come from the deck that `signoff sim` wrote for the loop bench, run to the end by ngspice by hand after the command's own time-out on a loaded machine. The whole configuration over every corner runs in CI, and `signoff/pending` lists each row that is not met there, with its reason and best figure.
+Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/globodybias.toml BENCH` on the cells of the commit that adds this table, at tt unless a corner is named. The loop figures come from the deck that `signoff sim` wrote for the loop bench, run to the end by ngspice by hand after the command's own time-out on a loaded machine. The whole configuration over every corner runs in CI, and `signoff/pending` lists each row that is not met there, with its reason and best figure.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -86,4 +86,4 @@ where READINGS holds one `code volts` line a reading. It prints the code at whic
 
 ## Simulation cost
 
-The whole macro costs about 14 s of CPU for each 200 ns beat cycle at tt with the tolerances in `signoff/globodybias.toml`, against 5 s in the plan. The loop bench runs 104 cycles, and the trim and ripple benches start their readings from a well preset near the expected lock. The test script prints each bench's run time.
+The whole macro costs about 14 s of CPU for each 200 ns beat cycle at tt with the tolerances in `signoff/globodybias.toml`, against 5 s in the plan (30 cycles in 412 s, and the 104-cycle loop bench in 26.7 minutes, both on one core by hand). To fit CI, the loop bench runs 104 cycles, and the trim and ripple benches start their readings from a well preset near the expected lock and run their loops in parallel. The test script prints each bench's run time.
