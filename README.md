@@ -53,7 +53,7 @@ The test script runs the Tcl tests of the trim procedure and of the loop measure
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `globodybias.spice` |
 | `rtl/control.sv` | the control logic, synthesised onto sky130_fd_sc_hd by `make` |
-| `benches/` | ngspice testbenches, the shared stimulus and the loop measurement |
+| `benches/` | ngspice testbenches, the shared stimulus and the loop measurement; `replica_delay.sp` characterises the replica by hand and is not in the sign-off |
 | `scripts/trim.tcl` | the trim procedure |
 | `scripts/trim_bench.tcl`, `scripts/ripple_bench.tcl` | the command benches that run several loops |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
