@@ -1,11 +1,11 @@
 # Whole loop at the slow and fast corners
 
-A full `signoff run` on an earlier commit of the same circuit (stopped before its loop bench) and single-bench runs with `signoff sim` gave these results at the corners.
+A full `signoff run` on an earlier commit of the same circuit (stopped before its loop bench), the CI run of the same circuit, and single-bench runs with `signoff sim` gave these results at the corners.
 
 | Bench | ss_cold | ff_hot |
 |---|---|---|
 | trim readings at 27 C, 0.55 V, codes 4, 8 and 12 | 28.2, 28.3 and 27.1 mV, so the trim stops | 17.2, 68.8 and 191.8 mV, code 12 chosen |
-| ripple, code 8, well preset at 0.20 V | 4.39 mV, shift 18.9 mV | not read before the run was stopped |
+| ripple, code 8, well preset at 0.20 V | 4.39 mV, shift 18.9 mV | 6.49 mV, shift -17.2 mV |
 | replica, kill delay over the forced well steps | 58.0 to 70.7 ns | 31.7 to 32.8 ns |
 | detector offset at 0.05 V | 0.64 ns | 1.15 ns |
 | power-up, highest well | 8.9 mV | 26.8 mV |
