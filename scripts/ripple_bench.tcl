@@ -7,7 +7,8 @@ set folder [looprun::environment SIGNOFF_DIR]
 set header [looprun::environment SIGNOFF_HEADER]
 set corner [looprun::environment SIGNOFF_CORNER]
 
-# Each corner's code and its expected lock, estimated from replica sweeps at the corner; the trim bench is not run here.
+# Every corner runs code 8 from a well preset at 0.20 V, since no code is estimated for each corner yet.
+# The trim bench is not run here.
 set estimates {
     tt      {code 8 preset 0.20}
     ss_cold {code 8 preset 0.20}
