@@ -9,17 +9,17 @@ set corner [looprun::environment SIGNOFF_CORNER]
 
 # Every corner runs code 8 from a well preset at 0.20 V, since no code is estimated for each corner yet.
 # The trim bench is not run here.
-set estimates {
+set settings {
     tt      {code 8 preset 0.20}
     ss_cold {code 8 preset 0.20}
     ff_hot  {code 8 preset 0.20}
 }
-if {![dict exists $estimates $corner]} {
-    error "ripple: no code estimate for corner $corner"
+if {![dict exists $settings $corner]} {
+    error "ripple: no code for corner $corner"
 }
-set code [dict get $estimates $corner code]
-set preset [dict get $estimates $corner preset]
-looprun::say "ripple: corner $corner, estimated code $code"
+set code [dict get $settings $corner code]
+set preset [dict get $settings $corner preset]
+looprun::say "ripple: corner $corner, code $code"
 
 # Settle 30 cycles, then 10 us of noise; read the last 5 us against the quiet mean before it.
 set noise_start 6.01e-6
