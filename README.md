@@ -16,7 +16,7 @@ You need the `signoff` command, which this project uses as its sign-off, togethe
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/globodybias.toml BENCH` on the cells of the commit that adds this table, at tt unless a corner is named. The loop figures come from the deck that `signoff sim` wrote for the loop bench, run to the end by ngspice by hand after the command's own time-out on a loaded machine. The whole configuration over every corner runs in CI, and `signoff/pending` lists each row that is not met there, with its reason and best figure.
+Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/globodybias.toml BENCH` on the cells of the commit that adds this table, at tt unless a corner is named. The loop figures come from the deck that `signoff sim` wrote for the loop bench, run to the end by ngspice by hand after the command's own time-out on a loaded machine, and the rows marked CI run from the `signoff run` in `.ci/run` on a clean clone of this project. The whole configuration over every corner runs in CI, and `signoff/pending` lists each row that is not met there, with its reason and best figure.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -29,6 +29,8 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | Detector and pump offset, well 0.05 and 0.40 V | at most 0.5 ns | 0.39 ns (1.15 ns at ff_hot) | `detector` |
 | Kill delay, well forced 0.05 to 0.40 V | 30 to 55 ns | 40.5 to 43.3 ns (58.0 to 70.7 ns at ss_cold) | `replica` |
 | Well with EN low and no clock after power-up | at most 20 mV | 16.8 mV (26.8 mV at ff_hot) | `powerup` |
+| Delay error after trim | at most 4% | 0.31% with code 7 (34.1% at ff_hot, no code at ss_cold) | `trim`, CI run |
+| Well ripple, 50 mV on VDDL and 20 mV on VDDA | at most 4 mV | 147.6 mV, code 8 | `ripple`, CI run |
 
 ## Getting started
 
