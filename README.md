@@ -31,6 +31,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | Well with EN low and no clock after power-up | at most 20 mV | 16.8 mV (26.8 mV at ff_hot) | `powerup` |
 | Delay error after trim | at most 4% | 0.31% with code 7 (34.1% at ff_hot, no code at ss_cold) | `trim`, CI run |
 | Well ripple, 50 mV on VDDL and 20 mV on VDDA | at most 4 mV | 147.6 mV, code 8 | `ripple`, CI run |
+| Locked well mismatch before trim, sigma of 30 samples | at most 16.67 mV | 12.6 mV | `replica`, CI run |
 
 ## Getting started
 
