@@ -25,7 +25,7 @@ xclear1 C1 RUN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.
 xclear2 C2 RUN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to the C1 switch
 
 * The well clamp holds VPW at 0 V while RUN is low, also while the driver starts up with the supplies.
-xclear_well VPW RUN_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 20 mV against the driver's 14 uA pull-up
+xclear_well VPW RUN_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers the driver's 14 uA pull-up (16.8 mV at tt, 26.8 mV at ff_hot in the power-up bench)
 
 * node wire estimates
 cc1_wire C1 VSS 20f $ wire estimate
