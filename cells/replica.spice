@@ -1,151 +1,142 @@
 * replica delay line
 
-.subckt replica_stage IN OUT EV FOOT VDDL VSS VPW_REPLICA dummy_width=1 dummy_fingers=1
+.subckt replica_stage IN OUT EV KILL SOURCE VDDL VSS PWR wn=4 nfn=1 wpre=12 nfpre=3 wpo=18 nfp=4 wno=72 nfno=9
 
-* precharge and keeper
-xprecharge X EV VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the heaviest node within the ss_cold precharge window
-xkeeper X OUT VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L holds off leakage at about 2% of the discharge
+* precharge from the kill to the next launch
+xprecharge DYN EV VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w={wpre} l=0.35 nf={nfpre} ad={0.29*wpre/nfpre*floor((nfpre+1)/2)} as={0.29*wpre/nfpre*(floor(nfpre/2)+1)} pd={2*(wpre/nfpre+0.29)*floor((nfpre+1)/2)} ps={2*(wpre/nfpre+0.29)*(floor(nfpre/2)+1)} $ about 1 um per 20 fF of node restores it within 10% of VDDL at ss, 0 C, 0.495 V before the next launch
 
-* evaluation
-xactive X IN FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ one full finger at minimum L for the largest body factor
-xdummy X VSS FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w={dummy_width} l=0.15 nf={dummy_fingers} ad={0.29*dummy_width} as={0.29*dummy_width} pd={2*(dummy_width+0.29*dummy_fingers)} ps={2*(dummy_width+0.29*dummy_fingers)} $ held-off inputs set the stage load
-cwire_x X VSS 2f $ wire estimate
+* discharge
+xdischarge DYN IN SOURCE PWR sky130_fd_pr__nfet_01v8 w={wn} l=1 nf={nfn} ad={0.29*wn/nfn*floor((nfn+1)/2)} as={0.29*wn/nfn*(floor(nfn/2)+1)} pd={2*(wn/nfn+0.29)*floor((nfn+1)/2)} ps={2*(wn/nfn+0.29)*(floor(nfn/2)+1)} $ L = 1 um: discharging a fixed load to VDDL/2 took 0.77 times as long at ff, 70 C, 0.58 V, 0.05 V well as at ff, 27 C, 0.55 V, 0.20 V, against 0.57 at L = 0.15 um
 
 * output inverter
-xoutput_p OUT X VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong pull-up keeps the NMOS share of delay high
-xoutput_n OUT X VSS VPW_REPLICA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the output faster than the stage discharges
+xoutput_p OUT DYN VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w={wpo} l=0.35 nf={nfp} ad={0.29*wpo/nfp*floor((nfp+1)/2)} as={0.29*wpo/nfp*(floor(nfp/2)+1)} pd={2*(wpo/nfp+0.29)*floor((nfp+1)/2)} ps={2*(wpo/nfp+0.29)*(floor(nfp/2)+1)} $ wide against the next gate, so the output follows the dynamic node closely
+xoutput_n OUT DYN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wno} l=0.15 nf={nfno} ad={0.29*wno/nfno*floor((nfno+1)/2)} as={0.29*wno/nfno*(floor(nfno/2)+1)} pd={2*(wno/nfno+0.29)*floor((nfno+1)/2)} ps={2*(wno/nfno+0.29)*(floor(nfno/2)+1)} $ four times the PMOS and in the grounded substrate, so the switching level follows the PMOS over temperature and not the well
+xreset OUT KILL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the output during the kill pulse; the output NMOS alone left the first stages' outputs at 0.15 to 0.34 V at the next launch at ss, 0 C, 0.495 V
 .ends replica_stage
 
-.subckt replica_driver IN OUT OUTB VDDL VSS
+.subckt replica BCLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM0_N TRIM1_N TRIM2_N TRIM3_N CKL CKL_N MUX MUX_N REF KILL NBIAS
++ VDDL VDDA VSS PWR
 
-* The complement comes straight from IN, so the rising input that switches the shifter on a falling IN is one PMOS edge away.
-xcomplement_p OUTB IN VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise into the 16 um shifter input
-xcomplement_n OUTB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ light load on the dynamic mux node
+* clock slope
+* CKL is the BCLK pin through an RC rather than a buffer. Its high time is then the pin's, and its falling slope matches MUX's, so the two shifters see the same edge.
+xclock_slope_r BCLK CKL VSS sky130_fd_pr__res_high_po w=0.35 l=5 $ about 5.6 kohm with its heads
+xclock_slope_c CKL VSS sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0 $ gives CKL the falling slope of MUX: at 10 um the FB path ran 0.76 ns longer than the REF path at ss, 0 C, at 12 um 0.50 ns shorter
 
-* true output
-xfirst_p A IN VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfirst_n A IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrue_p OUT A VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise into the 16 um shifter input
-xtrue_n OUT A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends replica_driver
+* launch
+xlaunch_invert_p LAUNCH_N BCLK VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlaunch_invert_n LAUNCH_N BCLK VSS PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ wide, so the launch PMOS turns on soon after BCLK rises
+xlaunch EV LAUNCH_N VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ lifts EV with every precharge gate on it
 
-.subckt replica BCLK SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
-+ CKLO CKLOB MUXO MUXOB NBIAS REF VDDL VDDA VSS VPW_REPLICA
+* evaluate latch
+xlatch_p EVB EV VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_n EVB EV VSS PWR sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkeeper_low EV EVB VSS PWR sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds EV low against the off current of the launch PMOS at ff, 70 C
+xevaluate_kill EV KILL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate at VDDA, so EV falls within a nanosecond at every corner
 
-* clock buffer
-xclock_in_p NCK BCLK VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclock_in_n NCK BCLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as slow as the CKL pull-down, so CKL keeps the clock's 50% duty
-xclock_out_p CKL NCK VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xclock_out_n CKL NCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ weak, so CKL falls about as slowly as the mux node and the two driver delays match
+* shared foot
+xfoot FOOT EV VSS PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ turns every stage after the first and every tap device off during the precharge
+xfoot_clamp FOOT EVB VSS PWR sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the foot at VSS after the foot's channel charge pulls it below VSS at the kill
+
+* delay chains
+* Six chains start together on EV. Tap k is stage k/6 of chain k mod 6, and each stage's discharge width sets its delay, so the taps are 8% apart with no stage shorter than 20 ns.
+xstage0 EV TAP0 EV KILL VSS VDDL VSS PWR replica_stage wn=3.22 nfn=1 wpre=11 nfpre=2 wpo=18 nfp=4 wno=72 nfno=9 $ code 0, 53.9 ns at tt with a 0.20 V well
+xstage1 EV TAP1 EV KILL VSS VDDL VSS PWR replica_stage wn=2.91 nfn=1 wpre=11 nfpre=2 wpo=18 nfp=4 wno=72 nfno=9 $ code 1, 58.3 ns at tt with a 0.20 V well
+xstage2 EV TAP2 EV KILL VSS VDDL VSS PWR replica_stage wn=2.64 nfn=1 wpre=11 nfpre=2 wpo=18 nfp=4 wno=72 nfno=9 $ code 2, 62.9 ns at tt with a 0.20 V well
+xstage3 EV TAP3 EV KILL VSS VDDL VSS PWR replica_stage wn=2.40 nfn=1 wpre=11 nfpre=2 wpo=18 nfp=4 wno=72 nfno=9 $ code 3, 68.0 ns at tt with a 0.20 V well
+xstage4 EV TAP4 EV KILL VSS VDDL VSS PWR replica_stage wn=2.18 nfn=1 wpre=11 nfpre=2 wpo=18 nfp=4 wno=72 nfno=9 $ code 4, 73.2 ns at tt with a 0.20 V well
+xstage5 EV TAP5 EV KILL VSS VDDL VSS PWR replica_stage wn=1.98 nfn=1 wpre=11 nfpre=2 wpo=18 nfp=4 wno=72 nfno=9 $ code 5, 79.1 ns at tt with a 0.20 V well
+xstage6 TAP0 TAP6 EV KILL FOOT VDDL VSS PWR replica_stage wn=8.19 nfn=2 wpre=10.1 nfpre=2 wpo=16 nfp=4 wno=64 nfno=8 $ code 6, 86.5 ns at tt with a 0.20 V well
+xstage7 TAP1 TAP7 EV KILL FOOT VDDL VSS PWR replica_stage wn=8.15 nfn=2 wpre=10.1 nfpre=2 wpo=16 nfp=4 wno=64 nfno=8 $ code 7, 92.5 ns at tt with a 0.20 V well
+xstage8 TAP2 TAP8 EV KILL FOOT VDDL VSS PWR replica_stage wn=7.86 nfn=2 wpre=10.1 nfpre=2 wpo=16 nfp=4 wno=64 nfno=8 $ code 8, 99.9 ns at tt with a 0.20 V well
+xstage9 TAP3 TAP9 EV KILL FOOT VDDL VSS PWR replica_stage wn=7.52 nfn=2 wpre=10.1 nfpre=2 wpo=16 nfp=4 wno=64 nfno=8 $ code 9, 107.9 ns at tt with a 0.20 V well
+xstage10 TAP4 TAP10 EV KILL FOOT VDDL VSS PWR replica_stage wn=6.99 nfn=2 wpre=10 nfpre=2 wpo=16 nfp=4 wno=64 nfno=8 $ code 10, 116.3 ns at tt with a 0.20 V well
+xstage11 TAP5 TAP11 EV KILL FOOT VDDL VSS PWR replica_stage wn=6.50 nfn=2 wpre=10 nfpre=2 wpo=16 nfp=4 wno=64 nfno=8 $ code 11, 125.8 ns at tt with a 0.20 V well
+xstage12 TAP6 TAP12 EV KILL FOOT VDDL VSS PWR replica_stage wn=5.04 nfn=1 wpre=11.1 nfpre=2 wpo=18 nfp=4 wno=72 nfno=9 $ code 12, 136.8 ns at tt with a 0.20 V well
+xstage13 TAP7 TAP13 EV KILL FOOT VDDL VSS PWR replica_stage wn=4.41 nfn=1 wpre=11.1 nfpre=2 wpo=18 nfp=4 wno=72 nfno=9 $ code 13, 146.9 ns at tt with a 0.20 V well
+xstage14 TAP8 TAP14 EV KILL FOOT VDDL VSS PWR replica_stage wn=3.83 nfn=1 wpre=11.1 nfpre=2 wpo=18 nfp=4 wno=72 nfno=9 $ code 14, 158.7 ns at tt with a 0.20 V well
+xstage15 TAP9 TAP15 EV KILL FOOT VDDL VSS PWR replica_stage wn=3.33 nfn=1 wpre=11 nfpre=2 wpo=18 nfp=4 wno=72 nfno=9 $ code 15, 171.2 ns at tt with a 0.20 V well
+
+* tap mux
+* Code k selects tap k through four levels of select devices, each above its tap device, so an unselected branch shares no charge with MUX.
+xtap0 BRANCH0 TAP0 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ lvt at L = 0.35 um carries as much as at 0.5 um with less gate on the stage output
+xtap1 BRANCH1 TAP1 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap2 BRANCH2 TAP2 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap3 BRANCH3 TAP3 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap4 BRANCH4 TAP4 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap5 BRANCH5 TAP5 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap6 BRANCH6 TAP6 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap7 BRANCH7 TAP7 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap8 BRANCH8 TAP8 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap9 BRANCH9 TAP9 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap10 BRANCH10 TAP10 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap11 BRANCH11 TAP11 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap12 BRANCH12 TAP12 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap13 BRANCH13 TAP13 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap14 BRANCH14 TAP14 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtap15 BRANCH15 TAP15 FOOT PWR sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xselect0_0 TREE1_0 TRIM0_N BRANCH0 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate at VDDA
+xselect0_1 TREE1_0 TRIM0 BRANCH1 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_2 TREE1_1 TRIM0_N BRANCH2 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_3 TREE1_1 TRIM0 BRANCH3 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_4 TREE1_2 TRIM0_N BRANCH4 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_5 TREE1_2 TRIM0 BRANCH5 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_6 TREE1_3 TRIM0_N BRANCH6 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_7 TREE1_3 TRIM0 BRANCH7 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_8 TREE1_4 TRIM0_N BRANCH8 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_9 TREE1_4 TRIM0 BRANCH9 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_10 TREE1_5 TRIM0_N BRANCH10 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_11 TREE1_5 TRIM0 BRANCH11 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_12 TREE1_6 TRIM0_N BRANCH12 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_13 TREE1_6 TRIM0 BRANCH13 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_14 TREE1_7 TRIM0_N BRANCH14 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect0_15 TREE1_7 TRIM0 BRANCH15 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect1_0 TREE2_0 TRIM1_N TREE1_0 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect1_1 TREE2_0 TRIM1 TREE1_1 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect1_2 TREE2_1 TRIM1_N TREE1_2 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect1_3 TREE2_1 TRIM1 TREE1_3 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect1_4 TREE2_2 TRIM1_N TREE1_4 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect1_5 TREE2_2 TRIM1 TREE1_5 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect1_6 TREE2_3 TRIM1_N TREE1_6 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect1_7 TREE2_3 TRIM1 TREE1_7 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect2_0 TREE3_0 TRIM2_N TREE2_0 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect2_1 TREE3_0 TRIM2 TREE2_1 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect2_2 TREE3_1 TRIM2_N TREE2_2 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect2_3 TREE3_1 TRIM2 TREE2_3 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect3_0 MUX TRIM3_N TREE3_0 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselect3_1 MUX TRIM3 TREE3_1 PWR sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmux_precharge MUX EV VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ restores MUX and the selected branch at ss, 0 C, 0.495 V
+
+* complements
+xclock_invert_p CKL_N CKL VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ its rising edge switches the shifter on a falling input
+xclock_invert_n CKL_N CKL VSS PWR sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmux_invert_p MUX_N MUX VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as the clock side
+xmux_invert_n MUX_N MUX VSS PWR sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kill delay
-* REF falls one driver and shifter delay after CKL, and the starved stage adds the rest of Tk. Only VDDA gates drive the kill, so EV falls sharply at every corner.
-xkill_invert_p REFB REF VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, to keep the load on REF light
-xkill_invert_n REFB REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkill_reset KILL_RAMP REFB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkill_switch KILL_RAMP REFB KILL_TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkill_source KILL_TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=2 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ mirrors 0.65 uA from the 2/2 bias diode, outside the deep n-well
-xkill_cap KILL_RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ sets the VDDA share of Tk with the mirrored current
-xkill_sense_p SENSE KILL_RAMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L limits crowbar current on the slow ramp
-xkill_sense_n SENSE KILL_RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkill_regenerate SENSE KILL_PULSEB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback sharpens the sense edge to cut crowbar current in the pulse gate
+* REF falls a complement and shifter delay after CKL, and a starved VDDA ramp adds the rest of Tk. The ramp devices sit in the grounded substrate, so the well does not move Tk.
+xref_invert_p REFB REF VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xref_invert_n REFB REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xramp_reset RAMP REFB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xramp_switch RAMP REFB RAMP_TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xramp_source RAMP_TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ mirrors about 1.4 uA from the 2/2 um bias diode into the MIM capacitor and about 12 fF of drawn wiring, so the kill pulse ends before the next launch with VDDL at 0.495 V at ss, 0 C
+xramp_cap RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55 $ sets Tk with the mirrored current
+xsense_p SENSE RAMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the sense trips low on the ramp and its crowbar current stays small
+xsense_n SENSE RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kill pulse width
 xwidth_reset WIDTH SENSE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwidth_switch WIDTH SENSE WIDTH_TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwidth_source WIDTH_TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirrored current sets the pulse width
-xwidth_cap WIDTH VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xwidth_sense_p WIDTHB WIDTH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L limits crowbar current on the slow ramp
-xwidth_sense_n WIDTHB WIDTH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwidth_sharp_p WIDTH_SHARP WIDTHB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwidth_sharp_n WIDTH_SHARP WIDTHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwidth_source WIDTH_TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=2 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ mirrors about 2.1 uA into the MIM capacitor and about 12 fF of drawn wiring
+xwidth_cap WIDTH VSS sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ sets the pulse width near 16 ns
 
 * kill pulse
-xpulse_sense_p KILL_PULSEB SENSE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpulse_width_p KILL_PULSEB WIDTH_SHARP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpulse_sense_n KILL_PULSEB SENSE PULSE_STACK VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
-xpulse_width_n PULSE_STACK WIDTH_SHARP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
-xpulse_drive_p KILL_PULSE KILL_PULSEB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpulse_drive_n KILL_PULSE KILL_PULSEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cwire_kill_pulse KILL_PULSE VSS 2f $ wire estimate
-
-* evaluate enable
-xevaluate_clock_p EV NCK VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ launches evaluation straight from the clock buffer
-xevaluate_kill EV KILL_PULSE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate at VDDA, strong at every corner
-cwire_ev EV VSS 30f $ wire estimate
-
-* evaluate latch
-xlatch_p EVB EV VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatch_n EVB EV VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkeeper_high EV EVB VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds EV high from the clock edge to the kill
-xkeeper_low EV EVB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds EV low through the precharge, weak against the launch PMOS
-cwire_evb EVB VSS 2f $ wire estimate
-
-* shared foot
-xfoot FOOT EV VSS VPW_REPLICA sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=8.7 as=8.7 pd=62.32 ps=62.32 $ one foot serves every stage and the mux, so EV stays light
-
-* delay chain
-xstage1 EV STAGE1 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=100 dummy_fingers=14
-xstage2 STAGE1 STAGE2 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=3 dummy_fingers=1
-xstage3 STAGE2 STAGE3 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=0.42 dummy_fingers=1
-xstage4 STAGE3 STAGE4 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=0.42 dummy_fingers=1
-xstage5 STAGE4 STAGE5 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=1.3 dummy_fingers=1
-xstage6 STAGE5 STAGE6 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=7.4 dummy_fingers=1
-xstage7 STAGE6 STAGE7 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=13.6 dummy_fingers=2
-xstage8 STAGE7 STAGE8 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=20.2 dummy_fingers=3
-xstage9 STAGE8 STAGE9 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=27.6 dummy_fingers=4
-xstage10 STAGE9 STAGE10 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=35.9 dummy_fingers=5
-xstage11 STAGE10 STAGE11 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=37.3 dummy_fingers=5
-xstage12 STAGE11 STAGE12 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=49.9 dummy_fingers=7
-xstage13 STAGE12 STAGE13 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=68.6 dummy_fingers=10
-xstage14 STAGE13 STAGE14 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=84.9 dummy_fingers=12
-xstage15 STAGE14 STAGE15 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=101.8 dummy_fingers=14
-xstage16 STAGE15 STAGE16 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=121.5 dummy_fingers=17
-xstage17 STAGE16 STAGE17 EV FOOT VDDL VSS VPW_REPLICA replica_stage dummy_width=155.1 dummy_fingers=21
-
-* tap mux
-xmux_precharge MUX EV VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmux_keeper MUX MUXK VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmux_sense_p MUXK MUX VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmux_sense_n MUXK MUX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xselect0 MUX SEL0 BRANCH0 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap0 BRANCH0 STAGE2 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect1 MUX SEL1 BRANCH1 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap1 BRANCH1 STAGE3 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect2 MUX SEL2 BRANCH2 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap2 BRANCH2 STAGE4 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect3 MUX SEL3 BRANCH3 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap3 BRANCH3 STAGE5 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect4 MUX SEL4 BRANCH4 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap4 BRANCH4 STAGE6 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect5 MUX SEL5 BRANCH5 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap5 BRANCH5 STAGE7 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect6 MUX SEL6 BRANCH6 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap6 BRANCH6 STAGE8 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect7 MUX SEL7 BRANCH7 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap7 BRANCH7 STAGE9 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect8 MUX SEL8 BRANCH8 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap8 BRANCH8 STAGE10 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect9 MUX SEL9 BRANCH9 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap9 BRANCH9 STAGE11 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect10 MUX SEL10 BRANCH10 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap10 BRANCH10 STAGE12 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect11 MUX SEL11 BRANCH11 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap11 BRANCH11 STAGE13 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect12 MUX SEL12 BRANCH12 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap12 BRANCH12 STAGE14 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect13 MUX SEL13 BRANCH13 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap13 BRANCH13 STAGE15 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect14 MUX SEL14 BRANCH14 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap14 BRANCH14 STAGE16 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-xselect15 MUX SEL15 BRANCH15 VPW_REPLICA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtap15 BRANCH15 STAGE17 FOOT VPW_REPLICA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=16.16 ps=31.16
-cwire_mux MUX VSS 10f $ wire estimate
-
-* matched output drivers
-xdriver_mux MUX MUXO MUXOB VDDL VSS replica_driver
-xdriver_clock CKL CKLO CKLOB VDDL VSS replica_driver
+xpulse_sense_p KILL_B SENSE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulse_width_p KILL_B WIDTH VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L limits the crowbar current on the slow width ramp
+xpulse_sense_n KILL_B SENSE PULSE_STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulse_width_n PULSE_STACK WIDTH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkill_drive_p KILL KILL_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkill_drive_n KILL KILL_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * well junction
-xwell VPW_REPLICA VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=3000 perim=240 $ about 1150 um of NMOS width at 2.5 um2 per um
+* The kit's pw2dn diode from PWR to the deep n-well stays out of transients: its series resistance over its area leaves a node of about 3e-13 ohm whose current follows the solver's tolerance. About 320 um of NMOS width sits on PWR, roughly 800 um2 of p-well, so the diode would add about 0.3 pF at 0.4 fF/um2.
 .ends replica
