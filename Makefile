@@ -5,9 +5,9 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CONFIGS := $(wildcard signoff/*.toml)
 export PDK_ROOT
 
-.PHONY: all logic test trim-test signoff clean
+.PHONY: all logic layout extracted test trim-test signoff clean
 
-all: logic
+all: logic layout extracted
 
 logic: build/control/control.spice
 
@@ -21,6 +21,27 @@ build/control/control.cdl: build/control/control.v scripts/netlist_control.tcl
 # ngspice takes no brackets in node names, so the bus bits become plain names
 build/control/control.spice: build/control/control.cdl
 	sed -e 's/\[\([0-9]*\)\]/\1/g' -e '1i * control netlist, written by make from the OpenROAD CDL' $< > $@
+
+layout: build/layout/shifter_pair.gds build/layout/replica.gds
+
+build/layout/shifter_pair.gds: scripts/layout/shifter_pair.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/shifter_pair.log 2>&1 || (tail -20 build/layout/shifter_pair.log; false)
+
+# Magic exits cleanly after a script error, so a missing GDS is the sign of one
+build/layout/replica.gds: scripts/layout/replica.tcl scripts/layout/replica_draw.tcl cells/replica.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/replica.log 2>&1 || (tail -20 build/layout/replica.log; false)
+	@test -s $@ || (grep -i error build/layout/replica.log; false)
+
+# The replica's extraction with its parallel fingers merged, so the macro's runs carry 156 devices
+# instead of 394 with the same capacitance
+extracted: build/extracted/replica_merged.spice
+
+build/extracted/replica_merged.spice: build/layout/replica.gds scripts/merge_fingers.py
+	signoff extract signoff/replica.toml replica
+	python3 scripts/merge_fingers.py build/extracted/replica.spice $@
 
 trim-test:
 	tclsh tests/all.tcl
