@@ -6,13 +6,15 @@ globodybias loop at code 8 from a well at 0 V
 .include stimulus.inc
 .param code=8 enable_at=800n
 
-.save v(VDDL) v(xdut.xreplica.ckl) v(xdut.xreplica.mux) v(VPW_REPLICA) v(WELL_TEST) v(xdut.c1) i(vdda_source)
-.tran 1n 20.811u
+.option klu
+.save v(VDDL) v(VDDA) v(xdut.ckl) v(xdut.mux) v(xdut.run) v(WELL) v(WELL_TEST) v(xdut.c1) v(xdut.pwr) i(vdda_source)
+.tran 1n 19.211u 0 0.5n
 
 .control
 run
-let cycles = 104
+let cycles = 96
 let first = 5
+let quiet_needed = 20
 .include measure_loop.inc
 .endc
 .end

@@ -1,13 +1,17 @@
-* per-cycle replica delay
+* supply levels
 meas tran logic_supply avg v(VDDL) from=0 to=5n
+meas tran analog_supply avg v(VDDA) from=0 to=5n
 let half = logic_supply / 2
+let half_analog = analog_supply / 2
+
+* per-cycle replica delay
 let delay = vector(cycles + 1)
 let k = 1
 while k <= cycles
-  meas tran launch when v(xdut.xreplica.ckl)=$&half rise=$&k
+  meas tran launch when v(xdut.ckl)=$&half rise=$&k
   let stop = launch + 199n
   let completion = 0
-  meas tran completion when v(xdut.xreplica.mux)=$&half fall=1 from=$&launch to=$&stop
+  meas tran completion when v(xdut.mux)=$&half fall=1 from=$&launch to=$&stop
   if completion > 0
     let delay[k] = completion - launch
   else
@@ -25,9 +29,9 @@ let settled_delay_ns = settled * 1e9
 let lock_cycle = cycles + 1
 let k = cycles
 let inside = 1
-while k >= first
-  if inside > 0
-    if abs(delay[k] - settled) <= 1n
+while k ge first
+  if inside gt 0
+    if abs(delay[k] - settled) le 1n
       let lock_cycle = k
     else
       let inside = 0
@@ -36,24 +40,31 @@ while k >= first
   let k = k - 1
 end
 let quiet_cycles = cycles - lock_cycle + 1
-let locked = (quiet_cycles >= 40) * (delay_error_pct <= 4)
+let locked = (quiet_cycles ge quiet_needed) * (delay_error_pct le 4)
 
 * A loop that settles far from 100 ns, or whose last cycle is still more than 1 ns off, has not
 * locked, and its lock count reads 1000.
 let lock_cycles = lock_cycle - first + 1
-if delay_error_pct > 4
+if delay_error_pct gt 4
   let lock_cycles = 1000
 end
-if lock_cycle > cycles
+if lock_cycle gt cycles
   let lock_cycles = 1000
 end
 let settled_spread_ns = (vecmax(delay[cycles - 19, cycles]) - vecmin(delay[cycles - 19, cycles])) * 1e9
 echo "settled_spread_ns = $&settled_spread_ns"
+echo "quiet_cycles = $&quiet_cycles"
+
+* RUN must rise once and stay high
+let run_level = v(xdut.run) gt half_analog
+let samples = length(run_level)
+let run_drop = run_level[0, samples - 2] gt run_level[1, samples - 1]
+let run_falls = mean(run_drop) * length(run_drop)
 
 * well and supply over the last 20 cycles
 let from = 10n + (cycles - 20) * 200n
 let to = 10n + cycles * 200n
-meas tran well_v avg v(VPW_REPLICA) from=$&from to=$&to
+meas tran well_v avg v(WELL) from=$&from to=$&to
 meas tran pad_v avg v(WELL_TEST) from=$&from to=$&to
 meas tran supply_a avg i(vdda_source) from=$&from to=$&to
 let well_mv = 1000 * well_v
@@ -64,6 +75,7 @@ echo "settled_delay_ns = $&settled_delay_ns"
 echo "delay_error_pct = $&delay_error_pct"
 echo "lock_cycles = $&lock_cycles"
 echo "locked = $&locked"
+echo "run_falls = $&run_falls"
 echo "well_mv = $&well_mv"
 echo "pad_mv = $&pad_mv"
 echo "supply_current_ua = $&supply_current_ua"

@@ -1,13 +1,15 @@
 * well driver loop gain
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.options num_threads=1
 .include ../cells/well_driver.spice
 .include ../cells/bias.spice
 
 .param vdd=1.8 vddl=0.55 vwell=0.05
 
-* supplies
+* supplies, the driver's own apart
 vdda VDDA 0 {vdd}
+vdda_driver VDDA_DRIVER 0 {vdd}
 vddl VDDL 0 {vddl}
 
 * bias current through a real source impedance
@@ -15,9 +17,10 @@ ibias 0 IBIAS 1u
 rbias IBIAS 0 10meg
 xbias IBIAS NBIAS PBIAS VDDA 0 bias
 
-* driver at the operating point
+* driver at the operating point, HOLD low
 vinp INP 0 {vwell}
-xdriver INP INN OUT PBIAS NBIAS VDDA 0 well_driver
+vhold HOLD 0 0
+xdriver INP INN OUT HOLD PBIAS NBIAS VDDA_DRIVER 0 well_driver
 
 * well model
 rwell OUT VPW 500
@@ -32,8 +35,9 @@ vtest TEST 0 dc 0 ac 1
 .control
 * operating point
 op
-let supply_current_ua = -i(vdda)*1e6
-print supply_current_ua
+let supply_current_ua = -i(vdda_driver)*1e6
+let offset_mv = 1000*(v(out) - v(inp))
+print supply_current_ua offset_mv
 
 * loop gain
 ac dec 40 100 100meg

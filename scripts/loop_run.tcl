@@ -90,7 +90,8 @@ proc looprun::figures {values names} {
     return $picked
 }
 
-# Write one closed-loop deck. Options: header, code, cycles, enable_at, first, preset, noise, extra.
+# Write one closed-loop deck. Options: header, code, cycles, enable_at, first, quiet, preset, noise_at,
+# noise_logic, noise_analog, extra.
 proc looprun::write_deck {folder name options} {
     variable root
     set header [dict get $options header]
@@ -102,33 +103,65 @@ proc looprun::write_deck {folder name options} {
         ".include \"$root/cells/globodybias.spice\"" \
         ".include \"$root/benches/stimulus.inc\"" \
         ".param code=[dict get $options code] enable_at=[dict get $options enable_at]" \
-        ".param noise_at=[dict get $options noise_at] noise_logic=[dict get $options noise_logic] noise_analog=[dict get $options noise_analog]"]
-    if {[dict exists $options preset]} {
+        ".param noise_at=[dict get $options noise_at] noise_logic=[dict get $options noise_logic] noise_analog=[dict get $options noise_analog]" \
+        ".option klu" ".options num_threads=1"]
+    # A run from a preset filter has EN high from the operating point on, so no clamp acts and the
+    # followers and the driver start at their own levels from C1 and C2.
+    set preset [dict exists $options preset]
+    if {$preset} {
         set well [dict get $options preset]
-        lappend deck ".ic v(xdut.c1)=$well v(xdut.c2)=$well v(VPW)=$well v(VPW_REPLICA)=$well"
+        lappend deck ".param enabled=1" ".ic v(xdut.c1)=$well v(xdut.c2)=$well"
     }
     lappend deck \
-        ".save v(VDDL) v(xdut.xreplica.ckl) v(xdut.xreplica.mux) v(VPW_REPLICA) v(WELL_TEST) v(xdut.c1) i(vdda_source)" \
-        ".tran 1n $stop" \
+        ".save v(VDDL) v(VDDA) v(xdut.ckl) v(xdut.mux) v(xdut.run) v(xdut.pwr) v(WELL) v(WELL_TEST) v(xdut.c1) i(vdda_source) i(vddl_source)" \
+        ".tran 1n $stop 0 0.5n" \
         ".control" \
         "run" \
         "let cycles = $cycles" \
-        "let first = [dict get $options first]"
+        "let first = [dict get $options first]" \
+        "let quiet_needed = [dict get $options quiet]" \
+        ".include \"$root/benches/measure_loop.inc\""
+    # Show that the preset survives the start, two cycles in.
+    if {$preset} {
+        lappend deck \
+            "meas tran filter_at_start find v(xdut.c1) at=410n" \
+            "let preset_drop_mv = 1000 * ($well - filter_at_start)" \
+            "echo \"preset_drop_mv = \$&preset_drop_mv\""
+    }
     foreach line [dict get $options extra] {
         lappend deck $line
     }
-    lappend deck ".include \"$root/benches/measure_loop.inc\"" ".endc" ".end"
+    lappend deck ".endc" ".end"
+    set path [file join $folder $name.sp]
+    write_file $path "[join $deck \n]\n"
+    return $path
+}
+
+# Write one deck of the replica with its well forced in steps, whose zero-charge well is where the loop
+# locks. Options: header, code, wfirst, wstep, steps.
+proc looprun::write_steps_deck {folder name options} {
+    variable root
+    set deck [list "* globodybias $name" \
+        ".include \"[dict get $options header]\"" \
+        ".include \"[environment SIGNOFF_NETLIST]\"" \
+        ".include \"$root/cells/globodybias.spice\"" \
+        ".param code=[dict get $options code] wfirst=[dict get $options wfirst] wstep=[dict get $options wstep] steps=[dict get $options steps]" \
+        ".include \"$root/benches/replica_steps.inc\"" \
+        ".options num_threads=1" \
+        ".control" \
+        ".include \"$root/benches/replica_measure.inc\"" \
+        ".endc" ".end"]
     set path [file join $folder $name.sp]
     write_file $path "[join $deck \n]\n"
     return $path
 }
 
 # Check a finished run's log and take its values. Only a completion missing from its cycle, which
-# a killed cycle gives, is an expected error.
+# a killed cycle gives, is an expected error (or its feedback edge).
 proc looprun::finish {name log} {
     set text [read_file $log]
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\M} $line] && ![regexp -nocase {error: measure\s+completion\s+when\(WHEN\)\s*:\s*out of interval} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\M} $line] && ![regexp -nocase {error: measure\s+(completion|feedback)\s+when\(WHEN\)\s*:\s*out of interval} $line]} {
             error "looprun: $name: $line; see $log"
         }
     }
@@ -143,8 +176,13 @@ proc looprun::simulate_all {folder runs} {
     array unset output
     set start [clock seconds]
     foreach {name options} $runs {
-        set path [write_deck $folder $name $options]
-        say "looprun: $name, code [dict get $options code], [dict get $options cycles] cycles"
+        if {[dict exists $options steps]} {
+            set path [write_steps_deck $folder $name $options]
+            say "looprun: $name, code [dict get $options code], [dict get $options steps] well steps"
+        } else {
+            set path [write_deck $folder $name $options]
+            say "looprun: $name, code [dict get $options code], [dict get $options cycles] cycles"
+        }
         set channel [open |[list ngspice -b $path 2>@1] r]
         fconfigure $channel -blocking 0
         set running($channel) $name
@@ -205,5 +243,5 @@ proc looprun::worst {runs name {how largest}} {
 
 # defaults of a run
 proc looprun::options {args} {
-    return [dict merge {enable_at 800n first 5 noise_at 1 noise_logic 0 noise_analog 0 extra {}} $args]
+    return [dict merge {enable_at 800n first 5 quiet 40 noise_at 1 noise_logic 0 noise_analog 0 extra {}} $args]
 }

@@ -2,12 +2,18 @@
 
 namespace eval trim {
     # target well and the readable window at 27 C, VDDL 0.55 V
+    # The target follows the step per code: a slow die, whose well moves least per code, needs the most
+    # well when cold, and a fast die the least when hot, so each is centred on its own span.
     variable target 0.20
-    variable limit 0.44
+    variable target_step 0.0172
+    variable target_slope 10.0
+    variable target_low 0.17
+    variable target_high 0.25
+    variable limit 0.39
     variable clip_margin 0.020
     variable first_code 8
-    variable step_min 0.005
-    variable step_max 0.060
+    variable step_min 0.010
+    variable step_max 0.030
     variable code_low -2
     variable code_high 17
 }
@@ -69,9 +75,19 @@ proc trim::plan {code volts} {
     return {4}
 }
 
-# Return the code at which the line through two readings reaches the target.
-proc trim::choose {readings} {
+# Return the target well for a die whose readings rise by step volts a code.
+proc trim::target_for {step} {
     variable target
+    variable target_step
+    variable target_slope
+    variable target_low
+    variable target_high
+    return [expr {min($target_high, max($target_low, $target + $target_slope * ($step - $target_step)))}]
+}
+
+# Return the code at which the line through two readings reaches the die's target, the exact code, the
+# step and the target.
+proc trim::choose {readings} {
     variable step_min
     variable step_max
     variable code_low
@@ -93,12 +109,13 @@ proc trim::choose {readings} {
     if {$step < $step_min || $step > $step_max} {
         error "trim: the well moves [format %.1f [expr {$step * 1000}]] mV a code, outside [expr {$step_min * 1000}] to [expr {$step_max * 1000}] mV"
     }
+    set target [target_for $step]
     set exact [expr {$low_code + ($target - $low_volts) / $step}]
     if {$exact < $code_low || $exact > $code_high} {
         error "trim: the target lies at code [format %.2f $exact], too far outside 0 to 15"
     }
     set code [expr {min(15, max(0, round($exact)))}]
-    return [list $code $exact $step]
+    return [list $code $exact $step $target]
 }
 
 # command line
@@ -123,10 +140,11 @@ proc trim::main {arguments} {
             set channel [open $path]
             set text [read $channel]
             close $channel
-            lassign [choose [parse $text]] code exact step
+            lassign [choose [parse $text]] code exact step target
             puts "code = $code"
             puts "exact_code = [format %.3f $exact]"
             puts "step_mv = [format %.2f [expr {$step * 1000}]]"
+            puts "target_mv = [format %.1f [expr {$target * 1000}]]"
         }
         default {
             error "trim: usage: trim.tcl plan CODE VOLTS | choose FILE"

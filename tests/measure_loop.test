@@ -8,7 +8,7 @@ source [file join $here .. scripts loop_run.tcl]
 set measure [file normalize [file join $here .. benches measure_loop.inc]]
 
 # Write a deck whose launch node and mux node follow known delays, one per cycle (0 for no completion).
-proc known_deck {name delays {mux_node MUX}} {
+proc known_deck {name delays {mux_node MUX} {run_wave {PWL(0 0 900n 0 902n 1.8)}}} {
     set cycles [llength $delays]
     set points [list 0 0.55]
     set cycle 0
@@ -23,24 +23,23 @@ proc known_deck {name delays {mux_node MUX}} {
     }
     set stop [expr {10 + 200 * $cycles + 1}]
     set deck [list "* known loop waveforms" \
-        ".subckt fake_replica" \
+        ".subckt fake_macro" \
         "vlaunch CKL 0 PULSE(0 0.55 10n 1n 1n 99n 200n)" \
         "vmux $mux_node 0 PWL([join $points { }])" \
-        ".ends fake_replica" \
-        ".subckt fake_macro" \
-        "xreplica fake_replica" \
+        "vrun RUN 0 $run_wave" \
         ".ends fake_macro" \
         "xdut fake_macro" \
         "vlogic VDDL 0 0.55" \
         "vdda_source VDDA 0 1.8" \
         "rload VDDA 0 100k" \
-        "vwell VPW_REPLICA 0 0.2" \
+        "vwell WELL 0 0.2" \
         "vpad WELL_TEST 0 0.19" \
         ".tran 1n ${stop}n" \
         ".control" \
         "run" \
         "let cycles = $cycles" \
         "let first = 5" \
+        "let quiet_needed = 40" \
         ".include \"$::measure\"" \
         ".endc" \
         ".end"]
@@ -62,8 +61,9 @@ test known-lock {settled delay, error and lock cycle of a known run} -body {
     set values [run_deck [known_deck known $settling]]
     list [format %.2f [dict get $values settled_delay_ns]] [format %.2f [dict get $values delay_error_pct]] \
         [dict get $values lock_cycles] [dict get $values locked] [format %.1f [dict get $values well_mv]] \
-        [format %.1f [dict get $values pad_mv]] [format %.1f [dict get $values supply_current_ua]]
-} -result {101.00 1.00 6 0 200.0 190.0 18.0}
+        [format %.1f [dict get $values pad_mv]] [format %.1f [dict get $values supply_current_ua]] \
+        [format %.0f [dict get $values run_falls]]
+} -result {101.00 1.00 6 0 200.0 190.0 18.0 0}
 
 test known-early {a settled delay short of 100 ns counts as an error of the same size} -body {
     set values [run_deck [known_deck early [concat {0 0 0 0 60 80} [lrepeat 24 97.0]]]]
@@ -84,6 +84,12 @@ test known-ringing {a loop still moving by more than 1 ns at its last cycle has 
     set values [run_deck [known_deck ringing [concat {0 0 0 0} {*}[lrepeat 13 {99.0 103.0}]]]]
     list [format %.2f [dict get $values delay_error_pct]] [dict get $values lock_cycles] [format %.2f [dict get $values settled_spread_ns]]
 } -result {1.00 1000 4.00}
+
+test run-falls {RUN dropping for one cycle and for good is counted twice} -body {
+    set wave {PWL(0 0 900n 0 902n 1.8 2400n 1.8 2402n 0 2600n 0 2602n 1.8 4000n 1.8 4002n 0)}
+    set values [run_deck [known_deck dropped $settling MUX $wave]]
+    format %.0f [dict get $values run_falls]
+} -result 2
 
 test missing-node {a run without the mux node fails} -body {
     run_deck [known_deck missing $settling MUX_OTHER]
