@@ -95,3 +95,233 @@ The plan was reviewed before design by reviewers who had no part in it and got o
      - serious
      - The model is not built yet. Its sweeps must cover 0, 27 and 70 C and both VDDL ends, it must run the ramp, and the wells must be compared at the code that the transistor trim found.
      - Row ``model_agreement``, pending until the model is built
+
+Review of the first cut
+-----------------------
+
+The first cut locked at tt only. A review of its netlists and waveforms measured the faults below, each as a failing case. Figures after a fix name the bench that gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - The kit's pw2dn diode on the well (area 3000, perimeter 240) leaves a node of about 3e-13 ohm, so its transient current follows the solver's tolerance: 85 uA sunk at 0.3 V, 13.7 uA sourced with reltol 1e-6, the well at 176 mV with a 1 ns step and 47 mV with 0.5 ns after 0.81 us from 0.20 V
+     - serious
+     - The diode stays out of every transient, with the reason in the replica cell (its junction capacitance, well under 1% of the well's, is all it adds). The drawn replica's extraction is checked for it.
+     - Rows ``timestep_replica_well`` and ``timestep_domain_well`` (four cycles from a preset at 1 ns and 0.5 ns maximum step, within 1 mV); the replica's extracted netlist
+   * - The supply square waves sat at the corner's supply minus half the noise until the noise started, so the ripple bench locked at 0.525 V and opened on a 109 mV re-lock
+     - serious
+     - Both waves are centred on the corner's supplies from t = 0, the bench prints the mean VDDL and VDDA of the quiet and the noisy window, and the window opens 15 cycles after the noise starts
+     - Ripple bench (``quiet_logic_mv``, ``noisy_logic_mv`` and the analog pair)
+   * - The clamps held C1, C2 and the wells at 0 V until RUN rose, so a well preset at 0.20 V fell to 78 mV, and the trim took readings from runs that had not locked
+     - serious
+     - A run from a preset has EN high from the operating point on, so no clamp acts and the followers start from the preset filter. The trim bench takes each reading at the replica's zero-charge well and fails with a message where the charge does not cross zero.
+     - ``preset_drop_mv`` printed by the ripple and long-code runs; trim bench messages
+   * - Numbers in comments: the boost timer trips after about 14 ns, not 10; the shifter input device carries 1.28 uA at ss, 0 C, 0.52 V, not 1.5; the replica well's NMOS width sums to about 1276 um, not 1150
+     - minor
+     - The comments were rewritten with the cells (charge pump, shifter pair, replica)
+     - Reading of the cells
+   * - nfet_01v8_lvt carries 26 to 64 nA/um at ss, 0 C, 0.52 V, so NCK, CKL and CKLOB stalled and REF came 123 to 141 ns after its edge; the replica never evaluated at ss_cold
+     - serious
+     - The VDDL interface was rebuilt: each shifter input is driven straight from CKL or MUX, its complement from one inverter with its NMOS at L = 0.5 um in the replica's well, and the shifters' inputs are nfet_01v8_lvt W 8 um L 0.5 um (architecture note, VDDL interface)
+     - Rows ``reference_path``, ``feedback_path`` and ``path_difference`` (interface bench, every corner)
+   * - The locked delay is CKL's high time, which was 83.9 to 84.1 ns at ss_cold and 97.75 ns at the trim conditions
+     - serious
+     - CKL is the BCLK pin through an RC (res_high_po of about 5.6 kohm and an 11 x 11 um MIM capacitor), so its high time is the pin's and its falling slope matches MUX's
+     - Row ``clock_high_time`` (99.5 to 100.5 ns at every corner and well step)
+   * - At VDDL 0.525 V the detector fired DN again as FB rose after the precharge
+     - serious
+     - The reset is held from the moment both outputs have fired until the launch clear
+     - Row ``detector_extra_pulses``
+   * - The boost multiplied every large pulse under the square wave, and completions near 144 ns met the kill at 147 ns, so a lost FB gave a boosted UP to the next launch
+     - serious
+     - The boost acts only while the acquisition flag is set (EN low sets it, the first completion clears it), and the kill counts as a completion for the detector, so a killed cycle gives an UP of about the kill delay, the same as a completion just before the kill
+     - Rows ``kill_delay`` (30 to 65 ns) and ``kill_margin`` (at least 5 ns); ripple bench
+   * - RUN fell for one cycle at ss_cold with EN high
+     - serious
+     - Not reproduced in the runs of the rebuilt macro. One trimmed lock at ss_cold counted one fall, and the same deck rerun by hand counted none. ngspice then ran on several threads in the command benches, which makes long runs differ, so every deck now runs on one thread.
+     - Rows ``loop_run_falls`` and ``trim_run_falls``
+   * - Detector offset of 1.15 ns at ff_hot and 0.64 ns at ss_cold, power-up well of 26.8 mV at ff_hot, a well limit that followed VDDL, and pump amplifiers without a phase-margin bench
+     - serious
+     - Rebuilt detector and pump, power-up clamps, a bandgap reference for the limit (trip 390.5 mV), and a bench that opens each pump amplifier's loop
+     - Rows ``detector_offset``, ``powerup_well``, ``limit_trip_point``, ``limit_reference_start``, ``pump_follower_phase_margin`` and ``pump_regulator_phase_margin``
+   * - The loop overshot to 370 mV because the driver lagged C2 by up to 150 mV, locked 69 cycles after EN with a 1 ns offset, and the ripple run at tt read 30.3 mV with a +16.7 mV shift
+     - serious
+     - The replica has a well of its own on a follower from C2, so the driver is outside the loop, and the loop analysis sets the gain per cycle (doc/loop_analysis.md)
+     - Rows ``loop_lock_cycles``, ``lock_from_enable`` and ``well_ripple``
+   * - The delay ratio at ff_hot was 0.57 where 1 is needed, with L = 0.15 um discharge devices
+     - serious
+     - Discharge devices at L = 1 um (ratio 0.856 at 0.05 V and 1.045 at 0 V), three more attempts recorded in the design note on the replica well range, none reaching 1 at 0.05 V, and a trim target that follows the step
+     - Row ``well_after_trim`` at ff_hot
+   * - lock_delay_mismatch read -7.5 to 8.3% at 3 sigma over 30 samples
+     - serious
+     - CKL from the pin through an RC, matched complement inverters, the shifter pair drawn as one cell with interdigitated inputs, and a 30-seed run of the whole interface, detector and pump
+     - Rows ``lock_delay_mismatch`` and ``well_mismatch`` (30 samples)
+   * - The blocks had not been run where the specification's ranges cross (slow and cold with low passives, fast and hot at low supply, fast and hot with high passives)
+     - serious
+     - Each block's shortest bench was run at the three crossings by hand. At ss, 0 C with low resistors and capacitors CKL's RC falls faster than MUX and the path difference reads 2.17 ns (delay 2.5% short); it is listed, the rest holds.
+     - Design note on the crossings; item ``crossing_path_difference`` of the pending list
+   * - The core was not drawn, so no row was judged on extracted wiring
+     - serious
+     - The replica (with its deep n-well, taps and guard rings) and the shifter pair are drawn by Magic scripts, DRC- and LVS-clean, and every macro bench runs them extracted; n-well guard rings of the shifter pair drawn without their tap contacts, which leaves every PMOS body floating, are the planted layout fault
+     - Configurations ``replica`` and ``shifter_pair``; fault ``layout_floating_nwell``
+   * - CI took 70 minutes and about 560 core-minutes
+     - serious
+     - One thread per run, KLU without bypass, the tap mux as a select tree from TRIM and its complement, readings at the zero-charge well, presets that survive, and shorter windows; the test script prints each bench's run time and the summed CPU
+     - The test script's CPU total
+
+Reviews of the architecture revision
+------------------------------------
+
+Two reviewers, each given only the specification and the architecture note, tried to break the revision with concrete cases. The note was revised after each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - At ff_hot the trimmed replica needs a well below 0.05 V
+     - serious
+     - Four recorded attempts on the chain (design note on the replica well range), none reaching a hot delay ratio of 1 at 0.05 V; the trim's target that follows the step then places the ff die at code 15, which locks at 57.8 mV
+     - Row ``well_after_trim``
+   * - The limit's window left no room at the cold lock
+     - serious
+     - Limit on C1 against a bandgap reference at 390 mV; with the step-following trim target the ss die locks at 372 mV at ss_cold (code 0), 18 mV under it
+     - Rows ``limit_trip_point`` and ``long_code_well_range``
+   * - The kill window and the precharge did not fit at ss_cold (13 ns left)
+     - serious
+     - Kill delay shortened to 62 to 63 ns at ss_cold on the drawn replica, whose pulse ends 17.7 ns before the next launch; with VDDL at 0.495 V the schematic replica's pulse ended 9.1 ns before it
+     - Rows ``kill_delay`` and ``kill_margin``
+   * - The loop response put 10 to 15 mV of ripple on C2
+     - serious
+     - The domain's well is driven from the replica's well through a domain filter (97 kHz), outside the loop
+     - Ripple bench
+   * - The follower offsets were budgeted twice
+     - minor
+     - Only the driver's offset separates the domain's well from the replica's, 2.55 mV at 3 sigma
+     - Design note on the driver offset; row ``well_mismatch``
+   * - A two-inverter clock buffer cannot hold CKL's high time with transitions of 0.5 ns at ss_cold
+     - serious
+     - CKL is the BCLK pin through an RC
+     - Row ``clock_high_time``
+   * - The follower's bandwidth and current were not budgeted
+     - minor
+     - 4.7 uA and a unity-gain frequency of at least 300 kHz
+     - Rows ``replica_well_unity_gain`` and ``replica_well_phase_margin``
+   * - Supply noise that beats with BCLK passes as a slow wander of the well, and the square wave's phase to BCLK moves the shift
+     - minor
+     - Two noise phases, the worst reported; the beat case is left to the model's long record
+     - Ripple bench
+   * - No cold corner has room between the lock and the limit
+     - serious
+     - As the second row above
+     - Row ``long_code_well_range``
+   * - The highest cold lock is at ff or tt at 0 C, which is not a signed corner
+     - minor
+     - Stated in the architecture note; the crossings cover ss at 0 C only
+     - Crossing runs (design note on the crossings)
+   * - The domain filter's lag lets the domain's well trail the replica's during acquisition
+     - minor
+     - Filter pole raised to 97 kHz, 1.6 us of lag
+     - Trim bench (the domain's well at the end of each lock)
+   * - The VDDL square wave couples about 1.9 mV into the domain's well through its 2 pF
+     - serious
+     - No fix in the driver. The 2 mV stretch row is out of reach without feed-forward of VDDL.
+     - Row ``well_ripple_stretch``, pending
+   * - A clock stopped high drains the well through the kill path
+     - minor
+     - Documented in the architecture note (stopped clock)
+     - None
+   * - The acquisition flag had no power-on reset
+     - minor
+     - EN must be low while the supplies come up; stated in the architecture note and the README
+     - Row ``powerup_well``
+
+Review of the trim target
+-------------------------
+
+After the replica was drawn, the trim's fixed 0.20 V target left either the ss die above the limit when cold or the ff die below 0 V when hot. The change to a target that follows the measured step was reviewed before it was built by a reviewer given only the specification and the note of the change (now in the architecture note, section on the trim target).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - The ff die at code 15 still locks at 0.035 V when hot, under the row's 0.05 V, and no higher code exists
+     - serious
+     - None in the trim. The closed loop locks the domain's well at 57.8 mV there, above the forced-well estimate, so the row is met with a small margin that rests on the loop's own offsets (design note on the replica well range).
+     - Row ``well_after_trim`` at ff_hot
+   * - Each die's opposite end (ss hot, ff cold) is not shown, and by scaling it lands outside the window
+     - serious
+     - Not run: the specification's corners pair ss with cold and ff with hot, and the sign-off runs only those. The estimate is recorded here.
+     - None
+   * - One sigma of well mismatch (17 mV at the budget's limit) moves the ss die past code 0 and its cold lock past the limit
+     - serious
+     - The measured mismatch is smaller (7.5 mV sigma over 30 samples), so about 2 sigma is needed; the margin is stated in the architecture note and the datasheet
+     - Row ``well_mismatch``
+   * - The gain of 10 on the step turns about 1 mV of reading error into a code at ss and at ff
+     - serious
+     - Kept, with the sensitivity stated; averaging repeated readings and reading codes 4 and 12 both are the procedure's remedies on the tester
+     - Trim tests ``target-*`` and ``mid-step``
+   * - The ss lock sits 4 mV under the limit's 390 mV
+     - minor
+     - Stated; the limit's 3-sigma trip spread is 8.9 mV
+     - Trim bench at ss_cold
+   * - Tests on the three corner dies would pass a coefficient twice too large
+     - minor
+     - A test at a 19 mV step, where a coefficient of 5, 10 or 20 gives three codes, and tests of the target against the step
+     - Trim tests ``mid-step`` and ``target-*``
+   * - The step check (5 to 60 mV a code) let steps far outside the fitted range through
+     - minor
+     - The check narrows to 10 to 30 mV a code
+     - Trim tests ``bad-far_extrapolation`` and ``bad-steep``
+   * - The step is read between codes 4 and 8 or 8 and 12, not at the fitted point
+     - minor
+     - The rule was fitted to the same pairs that the procedure reads (the readings of the trim bench)
+     - Trim bench
+
+Findings while closing the corners
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - With a 1 ns maximum step the detector's held latch flipped inside one 0.41 ns step in the whole macro at ss_cold under the square wave, giving DN pulses of 66 to 96 ns in five of 120 cycles; with 0.1 ns or 0.5 ns there were none, and the settled delay at tt moved from 99.43 to 100.29 ns
+     - serious
+     - Every closed-loop deck runs with a 0.5 ns maximum step (37% more CPU)
+     - Rows ``timestep_replica_well`` and ``timestep_domain_well`` (0.5 ns against 0.25 ns)
+   * - A slow REF, FB or KILL edge (20 to 60 ns) at the launch clear set UP or DN for the rest of the cycle, because the clear gate switched below the output gates
+     - serious
+     - The clear gate's switching levels were raised above the output gates' and its release slowed (design note on the phase detector)
+     - Row ``detector_extra_pulses`` with the late-clear cases of the detector bench
+   * - The replica-well follower held PWR 24 to 28 mV above C2 near 0 V, so at ff_hot the loop rested with the replica about 5% fast
+     - serious
+     - Two-stage follower whose NMOS sink works in triode (design note on the follower's low end)
+     - Rows ``replica_well_low_offset`` and ``replica_well_high_offset``
+   * - The drawn replica ran 19 ns slower than the schematic at code 8 (wiring on the dynamic nodes and stage outputs), and its kill came 20 ns later with a pulse twice as long
+     - serious
+     - Discharge devices 1.18 times wider, the kill ramp and width sources at 2.8 and 4.3 um
+     - Row ``replica_delay_code8`` of the replica's own configuration; rows ``kill_delay`` and ``kill_margin``
+   * - The kill pulse ended 10 ns after the next launch at ss_cold with VDDL at 0.495 V
+     - serious
+     - Shorter kill delay (design note on the kill delay)
+     - Row ``kill_margin``
+   * - Runs from a preset started with HOLD high for a nanosecond, and the clamps pulled both wells down by about 55 mV
+     - serious
+     - Preset runs start with EN high at the operating point (design note on preset starts)
+     - ``preset_drop_mv`` of the trim, ripple and long-code benches

@@ -6,6 +6,10 @@ The input pair must hold its gm near 5 uS so that the Miller capacitor stays nea
 
 pfet_01v8_lvt was no way out. Its source sits only 0.28 to 0.58 V above the gate, below the 0.47 to 0.59 V of the NMOS mirror diode, so the pair would leave saturation with the input near 0 V.
 
-## Fix
+## First fix
 
-The tail is split into two 1 µA sources, one at each source of the pair, and the degeneration resistor (about 250 kΩ of res_high_po in four segments) joins the two sources. It carries no current at balance, so it costs no headroom, and it lowers the pair's gm about threefold. The follower's DC sweep from 0 to 0.48 V at tt, ss_cold and ff_hot left the tail 0.18 V of source-to-drain voltage at ss_cold with the input at 0.48 V, and the output within 1.3 mV of the input at 0.02, 0.05, 0.40 and 0.48 V.
+The tail was split into two 1 µA sources, one at each source of the pair, and a degeneration resistor of about 250 kΩ joined the two sources. It carried no current at balance and lowered the pair's gm about threefold.
+
+## Revision
+
+The degeneration passed every tail and load mismatch to the input at its full value and set a 3-sigma offset of about 52 mV, so it was removed (see the note on the well driver's input offset). The pair now runs at 0.25 µA a side, which lowers its gm instead. At ss_cold with the input at 0.40 V the tail keeps 0.17 V of source-to-drain voltage (tail node at 1.45 V), and at ff_hot with the input at 0.05 V the pair keeps 0.33 V between its source and the mirror diode (0.96 V against 0.63 V), in the driver's stability bench.

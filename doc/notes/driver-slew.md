@@ -1,13 +1,11 @@
 # Well driver slew and large-step overshoot
 
-## Rising slew margin
+## First cut
 
-The rising slew is set by the output stage's PMOS source against the 102 pF of the well model, because the first stage can slew Cc faster (2 µA into 5.1 pF, about 0.39 V/µs). With 13 µA in the output stage, a 0 to 0.4 V step on INP rose at 0.108 V/µs at ss_cold, too close to the 0.1 V/µs that the charge pump's boosted slew relies on. The output stage now carries 14 µA, which gives 0.116 V/µs at ss_cold, 0.120 V/µs at tt and 0.125 V/µs at ff_hot (20 to 80% of the step, measured on the 100 pF node).
+In the first cut the well driver was inside the loop, and its rising slew against the 102 pF of the well model had to stay above the 0.1 V/us that the charge pump's boosted slew relied on. With 14 uA in the output stage a 0 to 0.4 V step on the input rose at 0.116 V/us at ss_cold, 0.120 V/us at tt and 0.125 V/us at ff_hot. The same steps overshot to 0.49 to 0.54 V, because the output stage slewed while the first stage wound up the Miller capacitor, and both had to unwind after the output arrived.
 
-## Overshoot after a large step
+## Revision
 
-A step on INP overshoots by far more than the small-signal phase margin suggests. From 0 to 0.4 V the 100 pF node peaks at 0.49 V at ss_cold, 0.52 V at tt and 0.54 V at ff_hot. From 0.05 to 0.4 V it peaks at 0.48 to 0.52 V. A 0.1 V/µs ramp from 0.05 to 0.40 V overshoots by 14 to 28 mV, and the output lags the ramp by 0.11 to 0.14 V when the ramp ends.
+The loop now closes through the replica-well follower, and the driver follows PWR through the domain filter, so its lag no longer winds C1 ahead of the replica. The first stage now runs at 0.5 uA into 5 pF and slews at 0.1 V/us, and the output stage still carries 14 uA.
 
-The cause is large-signal. With the well at 0 V the output NMOS is in deep triode and the first-stage output sits about 0.15 V above its normal level, and during a step the output stage slews while the first stage winds Cc up. Both must unwind after the output arrives, and the output keeps rising meanwhile. A tail of 2 x 0.3 µA, which makes the first stage slew slower than the output, cut the 0.05 to 0.4 V step's peak to 0.43 to 0.47 V, but the slew at ss_cold fell to 0.101 V/µs, so it was not kept.
-
-This is open. The charge pump's boosted slew and the loop's lock from 0 V should be checked against this lag and overshoot, and not against the slew figure alone.
+A block-level deck (loop filter, follower, domain filter, driver and bias, run by hand) released HOLD with C1 driven through 10 kohm. With C1 stepped to 0.40 V the well reached 90% after 6.8 us at ff_hot, 7.4 us at tt and 8.4 us at ss_cold. It overshot by 13.5 mV at ff_hot and by less than 1 mV at tt and ss_cold. With C1 ramped to 0.39 V at 0.1 V/us, the boosted pump's slew, the overshoot was 5.7 mV at ff_hot and none at tt and ss_cold. The domain filter smooths every step before the driver, which removed most of the first cut's overshoot. At rest the well sat 0.24 to 0.36 mV below PWR, the driver's systematic offset.
