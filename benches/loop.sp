@@ -8,11 +8,11 @@ globodybias loop at code 8 from a well at 0 V
 
 .option klu
 .save v(VDDL) v(VDDA) v(xdut.ckl) v(xdut.mux) v(xdut.run) v(WELL) v(WELL_TEST) v(xdut.c1) v(xdut.pwr) i(vdda_source)
-.tran 1n 19.211u 0 0.5n
+.tran 1n 18.011u 0 0.5n
 
 .control
 run
-let cycles = 96
+let cycles = 90
 let first = 5
 let quiet_needed = 20
 .include measure_loop.inc

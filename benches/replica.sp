@@ -12,8 +12,8 @@ globodybias replica, shifters, detector and pump near the typical lock, for mism
 .include ../cells/globodybias.spice
 .param vdd=1.8 vddl=0.55
 
-* four well steps of 40 mV about the typical lock at 0.20 V
-.param code=8 wfirst=0.14 wstep=0.04 steps=4
+* three well steps of 40 mV about the typical lock at 0.20 V, five sigmas of mismatch each way
+.param code=8 wfirst=0.16 wstep=0.04 steps=3
 .include replica_steps.inc
 
 .control

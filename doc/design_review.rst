@@ -193,7 +193,7 @@ Two reviewers, each given only the specification and the architecture note, trie
      - Row ``well_after_trim``
    * - The limit's window left no room at the cold lock
      - serious
-     - Limit on C1 against a bandgap reference at 390 mV; with the step-following trim target the ss die locks at 372 mV at ss_cold (code 0), 18 mV under it
+     - Limit on C1 against a bandgap reference at 390 mV; with the step-following trim target the ss die locks at 374 mV at ss_cold (code 0), 16 mV under it
      - Rows ``limit_trip_point`` and ``long_code_well_range``
    * - The kill window and the precharge did not fit at ss_cold (13 ns left)
      - serious

@@ -3,39 +3,50 @@
 globodybias is an adaptive body-bias generator, a SKY130 hard macro designed at transistor level. It holds the delay of a near-threshold logic domain (0.52 to 0.58 V) at half the period of a 5 MHz beat clock, 100 ns, over process, supply and temperature. Each rising edge of the beat clock launches a replica of the domain's slowest path, a chain of precharged NOR stages of nfet_01v8 in an isolated p-well. A delay-locked loop moves that p-well, the forward body bias of the domain's NMOS, until the replica's completion meets the clock's falling edge. A 4-bit replica-length code centres the well against process, and a trim procedure picks it from two readings of the locked well at a test pad.
 
 ```
- BCLK ─► clock buffer ─► CKL ─┬─► replica chain ─► tap mux ─► MUX ─► driver ─► shifter ─► FB ──┐
-                              │      ▲ VPW_REPLICA      ▲ SEL[15:0]                              │
-                              └────────────────────────────────► driver ─► shifter ─► REF ─────┤
-                                                                              │                 │
- EN, TRIM[3:0] ─► control (VDDA) ─► RUN, SEL          REF ─► kill delay ─► precharge           │
- IBIAS ─► bias                                        phase detector (UP, DN) ◄────────────────┘
-                        well limit ─► charge pump ─► C1 ─► R ─► C2 ─► well driver ─► VPW
+ BCLK ─► RC ─► CKL ─┬─► replica chains (own p-well PWR) ─► tap tree ─► MUX ─┐
+                    │        ▲ TRIM, TRIM_N                                  │
+                    └───────────────────────────────────────────┐            │
+                                               shifter pair (VDDA): REF ◄──┘ FB ◄──┘
+ EN, TRIM[3:0] ─► control (VDDA) ─► RUN, HOLD, ACQUIRE         REF ─► kill ramp ─► KILL
+ IBIAS ─► bias                                         phase detector (REF, FB, KILL) ─► UP, DN
+      well limit (bandgap, 390 mV on C1) ─► charge pump ─► C1 ─ R ─ C2 ─► replica-well follower ─► PWR
+                                         PWR ─► domain filter ─► well driver ─► VPW ─► domain well
 ```
 
 You need the `signoff` command, which this project uses as its sign-off, together with ngspice, Yosys, OpenROAD, Tcl and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While any row stands in `signoff/pending` the verdict is `SIGNOFF OPEN`, and nothing here is signed off yet.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/globodybias.toml BENCH` on the cells of the commit that adds this table, at tt unless a corner is named. The loop figures come from the deck that `signoff sim` wrote for the loop bench, run to the end by ngspice by hand after the command's own time-out on a loaded machine, and the rows marked CI run from the `signoff run` in `.ci/run` on a clean clone of this project. The whole configuration over every corner runs in CI, and `signoff/pending` lists each row that is not met there, with its reason and best figure.
+The replica and the level-shifter pair are drawn, DRC- and LVS-clean, and every macro bench runs them extracted (capacitance only, the replica's parallel fingers merged by `make extracted`); every other block is its transistor schematic. Each figure below comes from `signoff sim signoff/globodybias.toml BENCH --corner ...` on the cells of the commit that adds this table, except the CPU figures, which come from `scripts/test` as `.ci/run` runs it. `signoff/pending` lists each row that is not met, with its reason and best figure.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Bench |
 |---|---|---|---|
-| Delay error, code 8, from a 0 V well | at most 4% | 1.99% (settled delay 102.0 ns) | `loop`, by hand |
-| Lock from enable, code 8 | at most 150 cycles | not locked within 1 ns after 100 cycles | `loop`, by hand |
-| Well at the end of the run, code 8 | | 212.9 mV | `loop`, by hand |
-| Analog supply current | at most 40 uA | 28.3 uA | `loop`, by hand |
-| Driver phase margin, well 0.05 and 0.40 V | at least 55 deg | 70.4 deg | `well_driver` |
-| Driver unity-gain frequency | at most 200 kHz | 154.5 kHz | `well_driver` |
-| Detector and pump offset, well 0.05 and 0.40 V | at most 0.5 ns | 0.39 ns (1.15 ns at ff_hot) | `detector` |
-| Kill delay, well forced 0.05 to 0.40 V | 30 to 55 ns | 40.5 to 43.3 ns (58.0 to 70.7 ns at ss_cold) | `replica` |
-| Well with EN low and no clock after power-up | at most 20 mV | 16.8 mV (26.8 mV at ff_hot) | `powerup` |
-| Delay error after trim | at most 4% | 0.31% with code 7 (34.1% at ff_hot, no code at ss_cold) | `trim`, CI run |
-| Well ripple, 50 mV on VDDL and 20 mV on VDDA | at most 4 mV | 147.6 mV, code 8 | `ripple`, CI run |
-| Locked well mismatch before trim, sigma of 30 samples | at most 16.67 mV | 12.6 mV | `replica`, CI run |
+| Delay error after trim, extracted core | at most 4% | 0.52% at tt (code 8), 0.34% at ss_cold (code 0), 0.76% at ff_hot (code 15) | `trim` |
+| Locked well after trim | 0.05 to 0.40 V | 199.4 mV at tt, 374.3 mV at ss_cold, 57.8 mV at ff_hot | `trim` |
+| Lock from enable, well at 0 V (stretch: 80) | at most 150 cycles | 63 at tt, 71 at ss_cold, 55 at ff_hot | `trim` |
+| Analog supply current, tt | at most 40 uA | 35.0 uA | `loop` |
+| Well-driver phase margin, well 0.05 and 0.40 V | at least 55 deg | 61.9 deg (ff_hot, 0.40 V) | `well_driver` |
+| Locked well mismatch before trim, sigma of 30 samples | at most 16.67 mV | 7.5 mV | `replica` |
+| Delay error at the zero-charge well, 3 sigma of 30 samples | within 4% | -0.75 to 1.29% | `replica` |
+| Well ripple, 50 mV on VDDL and 20 mV on VDDA | at most 4 mV | 4.26 mV at tt, 5.37 mV at ss_cold, 4.86 mV at ff_hot (worse phase, not settled) | `ripple` |
+| Detector and pump offset, well 0.05 and 0.40 V | at most 0.5 ns | 0.48 ns (ss_cold, 0.05 V) | `detector` |
+| CKL high time | 99.5 to 100.5 ns | 100.02 to 100.04 ns | `interface` |
+| Path difference at the zero-charge well | within 0.5 ns | -0.31 to 0.50 ns | `interface` |
+| Kill delay, and its end before the next launch | 30 to 65 ns, at least 5 ns | 33.7 to 62.8 ns, at least 17.7 ns | `interface` |
+| Replica-well follower offset at C2 = 5 mV | within 5 mV | 0.57 to 0.92 mV | `replica_well` |
+| Well-limit trip point on C1 | 385 to 395 mV | 390.6 to 391.6 mV | `well_limit` |
+
+| Drawn cell | Area | DRC, LVS | Configuration |
+|---|---|---|---|
+| replica (with its deep n-well) | 24,929 um2 | 0 errors, match | `signoff/replica.toml` |
+| shifter pair | 386 um2 | 0 errors, match | `signoff/shifter_pair.toml` |
+
+![replica layout](doc/replica.png)
+![shifter pair layout](doc/shifter_pair.png)
 
 ## Getting started
 
-Build the control logic's transistor netlist and run the whole macro at typical, code 8, from a well at 0 V (about 27 minutes of one core):
+Build the control logic's transistor netlist, the drawn cells and the replica's merged extraction, and run the whole macro at typical, code 8, from a well at 0 V (about 13 minutes of one core):
 
 ```
 make
@@ -57,6 +68,8 @@ The test script runs the Tcl tests of the trim procedure and of the loop measure
 | `cells/` | one SPICE subcircuit a block, and the top level `globodybias.spice` |
 | `rtl/control.sv` | the control logic, synthesised onto sky130_fd_sc_hd by `make` |
 | `benches/` | ngspice testbenches, the shared stimulus and the loop measurement; `replica_delay.sp` characterises the replica by hand and is not in the sign-off |
+| `scripts/layout/` | the Magic scripts that draw the replica and the shifter pair |
+| `scripts/merge_fingers.py` | merges the parallel fingers of the replica's extraction |
 | `scripts/trim.tcl` | the trim procedure |
 | `scripts/trim_bench.tcl`, `scripts/ripple_bench.tcl` | the command benches that run several loops |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -70,12 +83,11 @@ The test script runs the Tcl tests of the trim procedure and of the loop measure
 | VDDA, VSS | supply | 1.62 to 1.98 V, 0 V | analog supply and the deep n-well, ground |
 | VDDL | supply | 0.52 to 0.58 V | logic-domain supply of the replica |
 | BCLK | input | VDDL | 5 MHz beat clock, 50% duty |
-| EN | input | VDDA | enable; low clears the control and holds the well at 0 V |
+| EN | input | VDDA | enable; low clears the control and holds the wells at 0 V, and must be low while the supplies come up |
 | TRIM[3:0] | input | VDDA | replica length code, static |
 | IBIAS | input | about 0.6 V | 1 uA bias current |
-| VPW | output | 0 to 0.48 V | well drive to the domain's p-well taps |
-| VPW_REPLICA | input | 0 to 0.48 V | the replica's p-well, tied to the domain's p-well |
-| WELL_TEST | output | 0 to 0.48 V | test pad, VPW_REPLICA through about 20 kohm of poly |
+| VPW | output | 0 to 0.40 V | well drive to the domain's p-well taps |
+| WELL_TEST | output | 0 to 0.40 V | test pad, VPW through a series res_high_po |
 
 ## Trim
 
@@ -85,8 +97,8 @@ At 27 C, VDDL 0.55 V and VDDA 1.8 V, hold EN low for at least four beat cycles, 
 tclsh scripts/trim.tcl choose READINGS
 ```
 
-where READINGS holds one `code volts` line a reading. It prints the code at which the line through the two readings reaches 0.20 V, rounded and clamped to 0 to 15. It fails with a message on a missing or garbled reading, two readings at one code, readings that do not rise 5 to 60 mV a code, a reading within 20 mV of 0 V or of the well limit, and a target more than two codes outside 0 to 15. `tclsh scripts/trim.tcl plan 8 VOLTS` prints the codes to read after code 8.
+where READINGS holds one `code volts` line a reading. It prints the code at which the line through the two readings reaches the die's target, rounded and clamped to 0 to 15, and the target. The target is 0.20 V + 10 x (step - 17.2 mV), within 0.17 to 0.25 V, where the step is the readings' rise per code: a slow die, whose well moves least per code, is aimed lower because it needs the most well when cold, and a fast die higher. The procedure fails with a message on a missing or garbled reading, two readings at one code, readings that do not rise 10 to 30 mV a code, a reading within 20 mV of 0 V or of the well limit, and a target more than two codes outside 0 to 15. `tclsh scripts/trim.tcl plan 8 VOLTS` prints the codes to read after code 8.
 
 ## Simulation cost
 
-The whole macro costs about 14 s of CPU for each 200 ns beat cycle at tt with the tolerances in `signoff/globodybias.toml`, against 5 s in the plan (30 cycles in 412 s, and the 104-cycle loop bench in 26.7 minutes, both on one core by hand). To fit CI, the loop bench runs 104 cycles, and the trim and ripple benches start their readings from a well preset near the expected lock and run their loops in parallel. The test script prints each bench's run time.
+Every transient deck runs on one thread with `.option klu` and a 0.5 ns maximum step; with 1 ns the detector's latches flipped inside a step in long runs (design review). The whole macro with the extracted core costs about 8 s of CPU for each 200 ns beat cycle at tt. To fit CI, the trim takes its readings at the replica's zero-charge well instead of from closed-loop locks, the ripple runs start from presets that survive the start, and the runs of a bench go in parallel. The test script prints each configuration's run time and CPU and their sum.

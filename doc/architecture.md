@@ -78,7 +78,7 @@ The VDDL square wave also couples straight into the domain's well through its 2 
 
 ## Trim target
 
-The trim first aimed every die at 0.20 V at 27 C and 0.55 V. On the drawn and extracted replica the well that a trimmed die needs spans more than the window between the floor near 0 V and the limit at 390 mV: the ss die (code 1) asked for about 0.402 V at 0 C and 0.52 V, and the ff die (code 13) for about -0.007 V at 70 C and 0.58 V, so one fixed target always left one of the two outside. The step per code tells the dies apart, because the replica's delay moves least with the well on a fast die. The target is therefore 0.20 V + 10 x (step - 17.2 mV), within 0.17 to 0.25 V, and the step check narrows to 10 to 30 mV a code. The ss die then takes code 0 (372 mV when cold in the trim bench) and the ff die code 15 (57.8 mV when hot; the forced-well estimate was 35 mV). The margins are small: about 1 mV of error in either reading moves the ss die back to code 1 and the ff die to code 14, and the ss lock sits 4 mV under the limit. The change was reviewed before it was built, and the findings are in the design review.
+The trim first aimed every die at 0.20 V at 27 C and 0.55 V. On the drawn and extracted replica the well that a trimmed die needs spans more than the window between the floor near 0 V and the limit at 390 mV: the ss die (code 1) asked for about 0.402 V at 0 C and 0.52 V, and the ff die (code 13) for about -0.007 V at 70 C and 0.58 V, so one fixed target always left one of the two outside. The step per code tells the dies apart, because the replica's delay moves least with the well on a fast die. The target is therefore 0.20 V + 10 x (step - 17.2 mV), within 0.17 to 0.25 V, and the step check narrows to 10 to 30 mV a code. The ss die then takes code 0 (374 mV when cold in the trim bench) and the ff die code 15 (57.8 mV when hot; the forced-well estimate was 35 mV). The margins are small: about 1 mV of error in either reading moves the ss die back to code 1 and the ff die to code 14, and the ss lock sits 4 mV under the limit. The change was reviewed before it was built, and the findings are in the design review.
 
 ## Trim readings in the benches
 

@@ -28,4 +28,4 @@ From a fine sweep at 1 MHz with the code that the trim picks for each process (c
 
 ## On the drawn replica
 
-The drawn wiring widened the span. With the extracted replica and the fixed 0.20 V target, the trim bench chose code 1 for the ss die, which then needed about 0.402 V at ss_cold and rested at the limit with the delay 4.26% long, and code 13 for the ff die, which needed a well just below 0 V at ff_hot. The trim's target now follows the step per code (architecture note, trim target): the ss die takes code 0 and locks at 372 mV at ss_cold with a delay error of 0.39%, and the ff die takes code 15 and locks with the domain's well at 57.8 mV at ff_hot and a delay error of 0.76% (trim bench). Forced-well runs of the same replica put its zero-charge well at about 35 mV there, so the margin above the row's 0.05 V rests on the closed loop's own offsets and is small.
+The drawn wiring widened the span. With the extracted replica and the fixed 0.20 V target, the trim bench chose code 1 for the ss die, which then needed about 0.402 V at ss_cold and rested at the limit with the delay 4.26% long, and code 13 for the ff die, which needed a well just below 0 V at ff_hot. The trim's target now follows the step per code (architecture note, trim target): the ss die takes code 0 and locks at 374 mV at ss_cold with a delay error of 0.34%, and the ff die takes code 15 and locks with the domain's well at 57.8 mV at ff_hot and a delay error of 0.76% (trim bench). Forced-well runs of the same replica put its zero-charge well at about 35 mV there, so the margin above the row's 0.05 V rests on the closed loop's own offsets and is small.
