@@ -17,7 +17,7 @@ You need the `signoff` command, which this project uses as its sign-off, togethe
 
 ## Results
 
-The replica and the level-shifter pair are drawn, DRC- and LVS-clean, and every macro bench runs them extracted (capacitance only, the replica's parallel fingers merged by `make extracted`); every other block is its transistor schematic. Each figure below comes from `signoff sim signoff/globodybias.toml BENCH --corner ...` on the cells of the commit that adds this table, except the CPU figures, which come from `scripts/test` as `.ci/run` runs it. `signoff/pending` lists each row that is not met, with its reason and best figure.
+The replica and the level-shifter pair are drawn, DRC- and LVS-clean, and every macro bench runs them extracted (capacitance only, the replica's parallel fingers merged by `make extracted`); every other block is its transistor schematic. Each figure below comes from `signoff sim signoff/globodybias.toml BENCH --corner ...` on the cells of the commit that adds this table, except the CPU figures, which come from `scripts/test` as `.ci/run` runs it. `signoff/pending` lists each row that is not met, with its reason and best figure. The sign-off prints the two stretch rows without failing on them: the 80-cycle lock is met at every corner, and the 2 mV ripple is out of reach (pending item `ripple_stretch`).
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
@@ -28,7 +28,7 @@ The replica and the level-shifter pair are drawn, DRC- and LVS-clean, and every 
 | Well-driver phase margin, well 0.05 and 0.40 V | at least 55 deg | 61.9 deg (ff_hot, 0.40 V) | `well_driver` |
 | Locked well mismatch before trim, sigma of 30 samples | at most 16.67 mV | 7.5 mV | `replica` |
 | Delay error at the zero-charge well, 3 sigma of 30 samples | within 4% | -0.75 to 1.29% | `replica` |
-| Well ripple, 50 mV on VDDL and 20 mV on VDDA | at most 4 mV | 4.26 mV at tt, 5.37 mV at ss_cold, 4.86 mV at ff_hot (worse phase, not settled) | `ripple` |
+| Well ripple, 50 mV on VDDL and 20 mV on VDDA (stretch: 2 mV) | at most 4 mV | 4.26 mV at tt, 5.37 mV at ss_cold, 4.86 mV at ff_hot (worse phase, not settled) | `ripple` |
 | Detector and pump offset, well 0.05 and 0.40 V | at most 0.5 ns | 0.48 ns (ss_cold, 0.05 V) | `detector` |
 | CKL high time | 99.5 to 100.5 ns | 100.02 to 100.04 ns | `interface` |
 | Path difference at the zero-charge well | within 0.5 ns | -0.31 to 0.50 ns | `interface` |
@@ -100,5 +100,7 @@ tclsh scripts/trim.tcl choose READINGS
 where READINGS holds one `code volts` line a reading. It prints the code at which the line through the two readings reaches the die's target, rounded and clamped to 0 to 15, and the target. The target is 0.20 V + 10 x (step - 17.2 mV), within 0.17 to 0.25 V, where the step is the readings' rise per code: a slow die, whose well moves least per code, is aimed lower because it needs the most well when cold, and a fast die higher. The procedure fails with a message on a missing or garbled reading, two readings at one code, readings that do not rise 10 to 30 mV a code, a reading within 20 mV of 0 V or of the well limit, and a target more than two codes outside 0 to 15. `tclsh scripts/trim.tcl plan 8 VOLTS` prints the codes to read after code 8.
 
 ## Simulation cost
+
+The sign-off in `.ci/run` on a clean clone took 23.1 minutes on 8 cores for the macro's configuration, and 164.4 core-minutes of CPU over the three configurations, above the 150 core-minutes that a 2-core machine needs to finish well inside CI's 120 minutes (it would take about 82 minutes there). The trim's three closed-loop locks take 61 of them, the replica's 30 mismatch samples 26, the ripple's six runs about 37 and the detector bench, whose 0.1 ns step its offset needs, 17.
 
 Every transient deck runs on one thread with `.option klu` and a 0.5 ns maximum step; with 1 ns the detector's latches flipped inside a step in long runs (design review). The whole macro with the extracted core costs about 8 s of CPU for each 200 ns beat cycle at tt. To fit CI, the trim takes its readings at the replica's zero-charge well instead of from closed-loop locks, the ripple runs start from presets that survive the start, and the runs of a bench go in parallel. The test script prints each configuration's run time and CPU and their sum.
