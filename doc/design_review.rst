@@ -171,7 +171,7 @@ The first cut locked at tt only. A review of its netlists and waveforms measured
      - Configurations ``replica`` and ``shifter_pair``; fault ``layout_floating_nwell``
    * - CI took 70 minutes and about 560 core-minutes
      - serious
-     - One thread per run, KLU without bypass, the tap mux as a select tree from TRIM and its complement, readings at the zero-charge well, presets that survive, and shorter windows; the test script prints each bench's run time and the summed CPU
+     - One thread per run, KLU without bypass, the tap mux as a select tree from TRIM and its complement, the replica's extraction with its fingers merged, readings at the zero-charge well, presets that survive, and shorter windows; `.ci/run` on a clean clone then took 17.0 minutes and 109.2 core-minutes (164.4 in an earlier run on a loaded machine)
      - The test script's CPU total
 
 Reviews of the architecture revision

@@ -101,6 +101,6 @@ where READINGS holds one `code volts` line a reading. It prints the code at whic
 
 ## Simulation cost
 
-The sign-off in `.ci/run` on a clean clone took 23.1 minutes on 8 cores for the macro's configuration, and 164.4 core-minutes of CPU over the three configurations, above the 150 core-minutes that a 2-core machine needs to finish well inside CI's 120 minutes (it would take about 82 minutes there). The trim's three closed-loop locks take 61 of them, the replica's 30 mismatch samples 26, the ripple's six runs about 37 and the detector bench, whose 0.1 ns step its offset needs, 17.
+The sign-off in `.ci/run` on a clean clone took 15.6 minutes on 8 cores for the macro's configuration, and 109.2 core-minutes of CPU over the three configurations (17.0 minutes for the whole of `.ci/run`). An earlier run of nearly the same commit on the same machine read 164.4 core-minutes, with every bench slower by about the same factor (the detector's runs took 160 to 170 s against 81 to 97 s), so the machine's load and not the benches made the difference. The trim's three closed-loop locks take about 43 core-minutes, the ripple's six runs about 29, the replica's 30 mismatch samples about 17 and the detector bench, whose 0.1 ns step its offset needs, about 9.
 
 Every transient deck runs on one thread with `.option klu` and a 0.5 ns maximum step; with 1 ns the detector's latches flipped inside a step in long runs (design review). The whole macro with the extracted core costs about 8 s of CPU for each 200 ns beat cycle at tt. To fit CI, the trim takes its readings at the replica's zero-charge well instead of from closed-loop locks, the ripple runs start from presets that survive the start, and the runs of a bench go in parallel. The test script prints each configuration's run time and CPU and their sum.

@@ -32,14 +32,15 @@ At ss, 0 C, 0.495 V the kill pulse ends 18.8 ns before EV rises again, and at th
 
 The figures above come from the replica's own deck with the shifter pair as a schematic. The sign-off's interface bench, with the drawn shifter pair's wiring and the corner's resistors and capacitors, gave Tk of 77.2 to 78.0 ns at ss_cold with the ramp source at W 1.25 um. With VDDL at the low end of the supply square wave, 0.495 V, CKL to REF grows to 36 ns there, and in a closed-loop run with the square wave the kill pulse rose 191 ns after the launch and ended 10 ns after the next one. EV could not rise until the pulse ended, so those cycles started late.
 
-The ramp source is now W 1.7 um, which mirrors about 0.85 uA. The interface bench then gives:
+The ramp source went to W 1.7 um (about 0.85 uA) on the schematic replica, which put the pulse's end 9.1 to 9.5 ns before the next launch at ss_cold with VDDL at 0.495 V. The drawn replica's wiring on RAMP, SENSE, WIDTH and KILL_B then added about 20 ns to Tk and doubled the pulse, so the ramp source is now W 2.8 um and the width source W 4.3 um. The interface bench on the extracted replica gives:
 
 | Corner | Tk over the well steps | Kill pulse end to the next launch |
 |---|---|---|
-| tt | 40.4 to 41.0 ns | 42.3 to 42.9 ns |
-| ss_cold | 60.5 to 61.2 ns | |
-| ss_cold with VDDL at 0.495 V | 71.7 to 72.2 ns | 9.1 to 9.5 ns |
-| ff_hot | 34.8 to 35.2 ns | |
+| tt | 40.0 to 40.5 ns | 42.1 to 42.8 ns |
+| ss_cold | 62.0 to 62.8 ns | 17.7 to 18.5 ns |
+| ff_hot | 33.7 to 34.0 ns | 48.3 to 48.7 ns |
+
+Tk is read from CKL's fall to KILL's rise, because the extracted replica has no EV node to probe.
 
 ## Window
 
