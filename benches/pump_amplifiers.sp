@@ -24,7 +24,7 @@ rupok upok vdda 10k
 racquire acquire 0 1k
 
 * closed pump, for its quiescent figures
-* The loop filter's 10 pF holds the output at the well voltage, so a source stands in for it.
+* The loop filter's C1 and C2 hold the output at the well voltage, so a source stands in for them.
 xpump up upb dn dnb upok acquire pump_out nbias pbias vdda_pump 0 charge_pump
 vdda_pump vdda_pump 0 {vdd}
 vpump_out pump_out 0 {vwell}

@@ -11,7 +11,7 @@ set trim_header [looprun::header_at $corner_header [file join $folder trim_heade
 # Take each reading where the loop locks: the well at which the replica's net pump charge per cycle is
 # zero, found with the replica's well forced in eight steps of 30 mV about the expected lock, carried
 # through the driver's operating point to the pad. A closed-loop reading from a preset would need about
-# 50 cycles to settle within 2 mV at the locked loop's gain of about 0.05 a cycle.
+# 30 cycles to cut the preset's error tenfold at the locked loop's gain of about 0.075 a cycle.
 proc reading_options {code} {
     global trim_header middle
     set centre [expr {$middle + 0.017 * ($code - 8)}]

@@ -82,7 +82,7 @@ The trim first aimed every die at 0.20 V at 27 C and 0.55 V. On the drawn and ex
 
 ## Trim readings in the benches
 
-The trim reads the pad after the loop has locked. In the trim bench each reading is taken where the loop locks without running it to lock: the replica's well is forced in eight steps of 30 mV about the expected lock, the well where the replica's net pump charge per cycle crosses zero is interpolated, and the driver's operating point carries it to the pad. A closed-loop reading would need about 50 cycles from a preset to settle within 2 mV at the locked loop's gain. The lock at the corner with the chosen code runs the whole macro from a well at 0 V.
+The trim reads the pad after the loop has locked. In the trim bench each reading is taken where the loop locks without running it to lock: the replica's well is forced in eight steps of 30 mV about the expected lock, the well where the replica's net pump charge per cycle crosses zero is interpolated, and the driver's operating point carries it to the pad. A closed-loop reading would need about 30 cycles from a preset to cut the preset's error tenfold at the locked loop's gain of about 0.075 a cycle. The lock at the corner with the chosen code runs the whole macro from a well at 0 V.
 
 ## Stopped clock
 
