@@ -1,14 +1,20 @@
 // globodybias control
 
-module control (
+module control #(
+    // quiet beat cycles before LOCK rises: longer than the quiet stretches of the acquisition's overshoot,
+    // and about twenty cycles after the 1 ns lock at a loop gain of 0.075 a cycle
+    parameter int LOCK_CYCLES = 32
+) (
     input  wire       clk,
     input  wire       fb,
     input  wire       en,
     input  wire [3:0] trim,
+    input  wire       long_pulse,
     output wire       run,
     output wire       hold,
     output wire       acquire,
     output wire [3:0] trim_n,
+    output wire       lock,
     inout  wire       vdd,
     inout  wire       vss
 );
@@ -34,7 +40,27 @@ module control (
             settled <= 1'b1;
     end
 
+    // LOCK: a run of LOCK_CYCLES consecutive quiet cycles, counted on REF's rising edges. The lock timer
+    // beside the detector raises long_pulse while an UP or DN pulse has lasted longer than a few ns; that
+    // clears the count and LOCK at once, and RUN low holds both cleared.
+    localparam int COUNT_BITS = $clog2(LOCK_CYCLES);
+    logic [COUNT_BITS-1:0] quiet_count;
+    logic                  locked;
+    wire                   lock_clear = long_pulse | ~sync[1];
+
+    always_ff @(posedge clk or posedge lock_clear) begin
+        if (lock_clear) begin
+            quiet_count <= '0;
+            locked      <= 1'b0;
+        end else if (!locked) begin
+            if (quiet_count == COUNT_BITS'(LOCK_CYCLES - 1))
+                locked <= 1'b1;
+            quiet_count <= quiet_count + 1'b1;
+        end
+    end
+
     assign run     = sync[1];
+    assign lock    = locked;
     assign hold    = ~en;
     assign acquire = ~settled;
 

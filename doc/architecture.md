@@ -88,6 +88,18 @@ The trim reads the pad after the loop has locked. In the trim bench each reading
 
 With BCLK stopped low the detector is left cleared after its last cycle and the filter holds. With BCLK stopped high a completion sets DN and no REF edge resets it, so the pump drains the well to 0 V in about 4 us, a safe state. When the clock returns, the loop relocks on its base current; drop EN for at least four cycles to relock with the boost.
 
+## Lock indicator
+
+LOCK rises after 32 consecutive quiet beat cycles and falls at once on a long detector pulse. A lock timer beside the detector, built as the boost timer is, holds a small capacitor charged while UP and DN are both low and discharges it through a current-starved device from NBIAS while either is high. Its inverter raises LONG when a pulse has lasted longer than a few nanoseconds, well above the detector's reset pulse and well below the 30 ns kill window. LONG and RUN low both clear the control's quiet count and LOCK asynchronously. The count advances on REF's rising edge, half a cycle after the detector's pulses, so it never races them. The timer draws current only during pulses. At a loop gain of 0.075 a cycle the error falls from a few nanoseconds to 1 ns in about 18 cycles, so LOCK comes some ten to twenty cycles after the lock that the loop bench counts, and the count must outlast every quiet stretch of the acquisition's overshoot. The loop bench at tt and the trimmed lock at every corner print when LOCK rises against the lock count.
+
+## Model
+
+The real-number model in model/ is the loop as a sampled system. Once a cycle the replica's delay follows from its well, code, VDDL and temperature, the detector turns the delay error into a charge on C1 (base current, boost after its timer while acquiring, offset, the limit's gate on UP), R and C2 share it, the replica-well follower carries C2 to the replica's well with its offset and bandwidth, and the domain filter and the driver (bandwidth, slew and offset) carry it to the well model. The control is rtl/control.sv itself, with the lock timer as a pulse-width test.
+
+The model bench runs at each corner and fits the model from transistor runs made in the same bench, on the extracted core. It takes the two trim readings as the trim bench does (the zero-charge well at codes 8 and 4 or 12 at 27 C, 0.55 V and VDDA 1.8 V), which give the transistor trim's code and the delay's slope with the code. It runs the same forced-well steps at code 8 at 0, 27 and 70 C and at both VDDL ends at the corner's VDDA, wells 0 to 0.42 V, which give the delay as a quadratic in the well for each condition, quadratic in temperature and linear in VDDL between them, and the net charge per cycle against the delay error, whose slope is the base current and whose zero is the offset. A detector and pump run with the boost on gives the boost's current and delay. The model then trims with the project's Tcl procedure on its own readings, locks from a 0 V well at the corner, ramps from 0 to 70 C at the corner's supplies, and locks at every code for the spread of lock times.
+
+The transistors' locked well is the zero-charge well at the corner's conditions and the code that the transistor trim found, carried to the domain well by the driver's operating point. That run is not used in the fit. At tt the corner's conditions are the trim's, so the reading at the chosen code serves, and the model's delay there comes from the VDDL ends and not from that reading. A closed-loop transistor lock costs about 17 core-minutes a corner and lands where the net charge is zero, which the trim bench's locks show against their readings.
+
 ## Ports
 
 | Pin | Direction | Level | Function |
@@ -100,6 +112,7 @@ With BCLK stopped low the detector is left cleared after its last cycle and the 
 | IBIAS | input | about 0.6 V | 1 uA bias current |
 | VPW | output | 0 to 0.40 V | well drive to the domain's p-well taps |
 | WELL_TEST | output | 0 to 0.40 V | test pad, VPW through a series res_high_po |
+| LOCK | output | VDDA | high after 32 quiet beat cycles, low at once on a long detector pulse or with RUN low |
 
 VPW_REPLICA is gone: the replica's well is internal.
 
