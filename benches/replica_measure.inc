@@ -12,6 +12,7 @@ let charge = vector(steps)
 let delay = vector(steps)
 let high_time = vector(steps)
 let path_difference = vector(steps)
+let timing_error = vector(steps)
 
 * read each step's cycle
 let step = 0
@@ -52,6 +53,7 @@ while step lt steps
       echo "fb_path_ns = $&fb_path_ns"
       echo "step_difference_ns = $&step_difference_ns"
       let path_difference[step] = (feedback - completion) - (ref_at - fall_at)
+      let timing_error[step] = feedback - ref_at
     end
   else
     let delay[step] = 200n

@@ -138,7 +138,8 @@ proc looprun::write_deck {folder name options} {
 }
 
 # Write one deck of the replica with its well forced in steps, whose zero-charge well is where the loop
-# locks. Options: header, code, wfirst, wstep, steps.
+# locks. Options: header, code, wfirst, wstep, steps, print_steps for each step's figures, and limit for
+# the well limit in place of an open UPOK.
 proc looprun::write_steps_deck {folder name options} {
     variable root
     set deck [list "* globodybias $name" \
@@ -147,10 +148,14 @@ proc looprun::write_steps_deck {folder name options} {
         ".include \"$root/cells/globodybias.spice\"" \
         ".param code=[dict get $options code] wfirst=[dict get $options wfirst] wstep=[dict get $options wstep] steps=[dict get $options steps]" \
         ".include \"$root/benches/replica_steps.inc\"" \
+        ".include \"$root/benches/[expr {[dict exists $options limit] ? "limit_in_place" : "limit_open"}].inc\"" \
         ".options num_threads=1" \
         ".control" \
-        ".include \"$root/benches/replica_measure.inc\"" \
-        ".endc" ".end"]
+        ".include \"$root/benches/replica_measure.inc\""]
+    if {[dict exists $options print_steps]} {
+        lappend deck ".include \"$root/benches/replica_steps_print.inc\""
+    }
+    lappend deck ".endc" ".end"
     set path [file join $folder $name.sp]
     write_file $path "[join $deck \n]\n"
     return $path
@@ -168,7 +173,8 @@ proc looprun::finish {name log} {
     return [values $text]
 }
 
-# Run several decks at once, one ngspice each, and return name and values for each.
+# Run several decks at once, one ngspice each, and return name and values for each. A run's options give
+# a deck to write, or name one already written (deck).
 proc looprun::simulate_all {folder runs} {
     variable running
     variable output
@@ -176,7 +182,10 @@ proc looprun::simulate_all {folder runs} {
     array unset output
     set start [clock seconds]
     foreach {name options} $runs {
-        if {[dict exists $options steps]} {
+        if {[dict exists $options deck]} {
+            set path [dict get $options deck]
+            say "looprun: $name, [file tail $path]"
+        } elseif {[dict exists $options steps]} {
             set path [write_steps_deck $folder $name $options]
             say "looprun: $name, code [dict get $options code], [dict get $options steps] well steps"
         } else {

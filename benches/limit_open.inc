@@ -1,0 +1,2 @@
+* well limit open, UP always allowed
+rupok high_source UPOK 10k

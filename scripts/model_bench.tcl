@@ -1,0 +1,244 @@
+# Model bench: transistor runs at the corner, the fit, and the model's trim, lock and ramp
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here loop_run.tcl]
+source [file join $here trim.tcl]
+source [file join $here trim_readings.tcl]
+source [file join $here model_fit.tcl]
+set root [file dirname $here]
+
+set folder [looprun::environment SIGNOFF_DIR]
+set corner [looprun::environment SIGNOFF_CORNER]
+set corner_header [looprun::environment SIGNOFF_HEADER]
+set process [looprun::environment SIGNOFF_PROCESS]
+set corner_vdd [looprun::environment SIGNOFF_VDD]
+set corner_temp [looprun::environment SIGNOFF_TEMP]
+set corner_vddl [looprun::environment SIGNOFF_VDDL]
+set trim_header [looprun::header_at $corner_header [file join $folder trim_header.spice] 27 1.8 0.55]
+
+set grid_temps {0 27 70}
+set grid_vddls {0.52 0.58}
+
+# forced-well steps at code 8 over the grid, at the corner's VDDA
+set grid_runs {}
+foreach temp $grid_temps {
+    foreach vddl $grid_vddls {
+        set header [looprun::header_at $corner_header [file join $folder grid_${temp}_$vddl.spice] $temp $corner_vdd $vddl]
+        lappend grid_runs grid_${temp}_$vddl [dict create header $header code 8 wfirst 0.0 wstep 0.07 steps 7 print_steps 1]
+    }
+}
+
+# detector and pump from timed edges: no skew, the limit's knee at +10 ns, then +/-20 and +/-40 ns without
+# and with the boost
+proc detector_deck {folder header} {
+    global root
+    set cycles {{0 0.2 0} {0 0.2 0}}
+    foreach c1 {0.30 0.34 0.35 0.36 0.37 0.38 0.39 0.40 0.42} {
+        lappend cycles [list 10 $c1 0]
+    }
+    foreach acquiring {0 1} {
+        foreach skew {20 40 -20 -40} {
+            lappend cycles [list $skew 0.2 $acquiring]
+        }
+    }
+    set vdd {{vdd}}
+    foreach name {ref fb kill c1 acquire} {
+        set points($name) {}
+    }
+    set skews {}
+    set levels {}
+    set acquires {}
+    set k 0
+    foreach cycle $cycles {
+        lassign $cycle skew c1 acquiring
+        set start [expr {200.0 * $k}]
+        set ref_fall [expr {$start + 110.0}]
+        set fb_fall [expr {$ref_fall + $skew}]
+        lappend points(ref) "[expr {$start + 10}]n 0 [expr {$start + 11}]n $vdd ${ref_fall}n $vdd [expr {$ref_fall + 1}]n 0"
+        lappend points(fb) "${fb_fall}n $vdd [expr {$fb_fall + 1}]n 0 [expr {$start + 190}]n 0 [expr {$start + 191}]n $vdd"
+        lappend points(kill) "[expr {$start + 170}]n 0 [expr {$start + 171}]n $vdd [expr {$start + 180}]n $vdd [expr {$start + 181}]n 0"
+        lappend points(c1) "[expr {$start + 2}]n $c1 [expr {$start + 5}]n $c1"
+        set level [expr {$acquiring ? $vdd : 0}]
+        lappend points(acquire) "[expr {$start + 2}]n $level [expr {$start + 5}]n $level"
+        lappend skews $skew
+        lappend levels $c1
+        lappend acquires $acquiring
+        incr k
+    }
+    set deck [list "* globodybias model detector" \
+        ".include \"$header\"" \
+        ".include \"[looprun::environment SIGNOFF_NETLIST]\"" \
+        ".include \"$root/cells/globodybias.spice\"" \
+        ".include \"$root/benches/model_detector.inc\"" \
+        "vref ref_source 0 pwl(0 0 [join $points(ref)])" \
+        "vfb fb_source 0 pwl(0 $vdd [join $points(fb)])" \
+        "vkill kill_source 0 pwl(0 0 [join $points(kill)])" \
+        "vpump_force pump_out 0 pwl(0 0.2 [join $points(c1)])" \
+        "vacquire_source acquire_source 0 pwl(0 0 [join $points(acquire)])" \
+        ".options num_threads=1" \
+        ".control" \
+        "let cycles = $k" \
+        "let stop_time = [expr {200 * $k}]n" \
+        "compose skews values [join $skews]" \
+        "compose c1_levels values [join $levels]" \
+        "compose acquire_levels values [join $acquires]" \
+        ".include \"$root/benches/model_detector_measure.inc\"" \
+        ".endc" ".end"]
+    set path [file join $folder detector.sp]
+    looprun::write_file $path "[join $deck \n]\n"
+    return $path
+}
+
+# Run the model once and return its figures, with the ramp's lines as ramp.
+proc run_model {folder args} {
+    set command [list vvp -n [file join $folder model.vvp]]
+    foreach {name value} $args {
+        lappend command +$name=$value
+    }
+    if {[catch {exec {*}$command 2>@1} text]} {
+        error "model: the run failed: $text"
+    }
+    set values [looprun::values $text]
+    set ramp {}
+    foreach line [split $text "\n"] {
+        if {[string match "model_ramp *" $line]} {
+            lappend ramp [lrange $line 1 end]
+        }
+    }
+    dict set values ramp $ramp
+    return $values
+}
+
+proc model_figure {values name} {
+    return [dict get [looprun::figures $values $name] $name]
+}
+
+# transistor trim, with the grid and the detector run beside its first reading
+set extra $grid_runs
+lappend extra detector [dict create deck [detector_deck $folder $corner_header]]
+lassign [trimread::trim $folder $trim_header $process $extra] code exact step target runs
+looprun::say "code = $code"
+
+# delay over the grid
+set values {}
+set all_steps {}
+set driver_offsets {}
+foreach temp $grid_temps t {0 1 2} {
+    lappend values grid_temp\[$t\] $temp
+    foreach vddl $grid_vddls v {0 1} {
+        set run [dict get $runs grid_${temp}_$vddl]
+        set steps [modelfit::steps [looprun::read_file [file join $folder grid_${temp}_$vddl.log]]]
+        lassign [modelfit::delay_fit $steps] coefficients low high offset
+        foreach c $coefficients i {0 1 2} {
+            lappend values delay_coef\[$t\]\[$v\]\[$i\] $c
+        }
+        lappend values well_low\[$t\]\[$v\] $low well_high\[$t\]\[$v\] $high error_offset\[$t\]\[$v\] $offset
+        set all_steps [concat $all_steps $steps]
+        if {[dict exists $run well_locked_mv] && [dict get $run well_locked_mv] ne "nan"} {
+            lappend driver_offsets [expr {([dict get $run well_locked_mv] - [dict get $run replica_well_mv]) / 1000.0}]
+        }
+    }
+}
+foreach vddl $grid_vddls v {0 1} {
+    lappend values grid_vddl\[$v\] $vddl
+}
+
+# delay against code, from the two trim readings
+set reading_codes [lsort -integer [lmap name [dict keys $runs reading*] {string range $name 7 end}]]
+set other [lindex [lsearch -all -inline -not -exact $reading_codes 8] 0]
+if {$other eq ""} {
+    error "model: the trim read only code 8, so the delay's slope with the code is unknown"
+}
+set fit8 [modelfit::delay_fit [modelfit::steps [looprun::read_file [file join $folder reading8.log]]]]
+set fit_other [modelfit::delay_fit [modelfit::steps [looprun::read_file [file join $folder reading$other.log]]]]
+lassign [modelfit::code_slope $fit8 $fit_other $other] slope0 slope1
+lappend values code_slope0 $slope0 code_slope1 $slope1
+
+# interface, pump and limit
+set grid_values [dict get $runs grid_27_[lindex $grid_vddls 0]]
+lappend values ref_path_ns [model_figure $grid_values ref_path_ns] kill_ns [model_figure $grid_values kill_delay_ns]
+lassign [modelfit::pump_fit $all_steps] pump_offset up_ua down_ua
+lassign [modelfit::detector_fit [modelfit::pulses [looprun::read_file [file join $folder detector.log]]]] \
+    reset_ns boost_ua boost_delay_ns limit_v limit_width_v
+lappend values up_ua $up_ua down_ua $down_ua offset_ns $pump_offset reset_ns $reset_ns \
+    boost_ua $boost_ua boost_delay_ns $boost_delay_ns limit_v $limit_v limit_width_v $limit_width_v
+if {![llength $driver_offsets]} {
+    error "model: no grid run locked inside its steps, so the driver's offset is unknown"
+}
+lappend values driver_offset_v [expr {[tcl::mathop::+ {*}$driver_offsets] / [llength $driver_offsets]}]
+
+# Blocks that the transistor runs here do not measure take their design values: the loop filter
+# (cells/loop_filter.spice), the replica-well follower (about 600 kHz and under 1 mV in the replica_well
+# bench), the 97 kHz domain filter, and the driver (about 130 kHz, 0.1 V/us) into 500 ohm and 100 pF.
+# The lock timer's trip comes from its own bench.
+lappend values c1_pf 5.0 c2_pf 2.7 r_kohm 200.0 follower_offset_v 0.0005 follower_tau_ns 265.0 \
+    domain_tau_ns 1640.0 driver_tau_ns 1220.0 driver_slew_v_per_ns 1e-4 well_tau_ns 50.0 long_ns 5.0
+foreach {name value} $values {
+    looprun::say "model_parameter $name $value"
+}
+modelfit::write_parameters [file join $folder model_params.svh] \
+    "globodybias model parameters at $corner, written by scripts/model_bench.tcl from this run's transistor runs" $values
+
+# build the model
+set sources [concat [lsort [glob [file join $root model *.sv]]] [list [file join $root rtl control.sv]]]
+if {[catch {exec iverilog -g2012 -I $folder -o [file join $folder model.vvp] {*}$sources 2>@1} message]} {
+    error "model: iverilog failed: $message"
+}
+
+# the model's trim, with the project's procedure on the model's readings at 27 C and 0.55 V
+proc model_reading {folder code} {
+    set values [run_model $folder code $code vddl 0.55 temp 27 cycles 250]
+    set well [expr {[model_figure $values model_well_mv] / 1000.0}]
+    looprun::say "model_reading_code${code}_mv = [format %.2f [expr {1000 * $well}]]"
+    return $well
+}
+set model_volts(8) [model_reading $folder 8]
+set plan [trim::plan 8 $model_volts(8)]
+set readings {}
+if {[llength $plan] == 1} {
+    lappend readings [list 8 $model_volts(8)]
+}
+foreach c $plan {
+    lappend readings [list $c [model_reading $folder $c]]
+}
+lassign [trim::choose $readings] model_code
+looprun::say "model_code = $model_code"
+
+# the model's lock at the corner, from a 0 V well, at the transistor trim's code
+set lock [run_model $folder code $code vddl $corner_vddl temp $corner_temp cycles 250]
+foreach name {model_well_mv model_delay_ns model_delay_error_pct model_lock_cycles model_lock_rise_cycles model_lock_falls} {
+    looprun::say "[string range $name 6 end] = [model_figure $lock $name]"
+}
+set model_well [model_figure $lock model_well_mv]
+
+# the transistors' locked well at the same code, with the limit in place, about the model's lock
+set centre [expr {$model_well / 1000.0}]
+set first [expr {min(0.40 - 0.21, max(0.0, $centre - 0.105))}]
+set reference [looprun::simulate $folder reference [dict create header $corner_header code $code \
+    wfirst [format %.3f $first] wstep 0.03 steps 8 limit 1]]
+set transistor_well [trimread::pad_volts $reference $code]
+set transistor_mv [expr {1000 * $transistor_well}]
+looprun::say "transistor_well_mv = [format %.2f $transistor_mv]"
+looprun::say "well_error_mv = [format %.2f [expr {abs($model_well - $transistor_mv)}]]"
+looprun::say "model: the model's lock against the extracted core's zero-charge well, code $code at $corner"
+
+# 0 to 70 C at the corner's supplies, at the model's code
+set ramp [run_model $folder code $model_code vddl $corner_vddl temp 0 ramp_to 70 cycles 250 ramp_cycles 1400]
+foreach point [dict get $ramp ramp] {
+    lassign $point temp well_mv delay_ns
+    looprun::say [format "ramp_at_%.0fc_well_mv = %.2f" $temp $well_mv]
+    looprun::say [format "ramp_at_%.0fc_delay_ns = %.3f" $temp $delay_ns]
+}
+
+# lock time at every code, from a 0 V well at the corner
+set slowest 0
+for {set c 0} {$c < 16} {incr c} {
+    set values [run_model $folder code $c vddl $corner_vddl temp $corner_temp cycles 250]
+    set cycles_needed [model_figure $values model_lock_cycles]
+    set well_mv [model_figure $values model_well_mv]
+    looprun::say [format "model_code_%d: lock %d cycles, well %.1f mV" $c $cycles_needed $well_mv]
+    if {$well_mv >= 50 && $well_mv <= 400} {
+        set slowest [expr {max($slowest, $cycles_needed)}]
+    }
+}
+looprun::say "lock_cycles_over_codes = $slowest"

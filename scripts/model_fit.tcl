@@ -1,0 +1,288 @@
+# Model fit from the transistor runs
+
+namespace eval modelfit {}
+
+# Solve a small linear system by Gaussian elimination with partial pivoting.
+proc modelfit::solve {matrix vector} {
+    set n [llength $vector]
+    for {set i 0} {$i < $n} {incr i} {
+        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
+    }
+    for {set col 0} {$col < $n} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $pivot $col])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $col]) < 1e-300} {
+            error "modelfit: the fit is singular"
+        }
+        set swap [lindex $matrix $col]
+        lset matrix $col [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        for {set row 0} {$row < $n} {incr row} {
+            if {$row == $col} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $col] / [lindex $matrix $col $col]}]
+            for {set k $col} {$k <= $n} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $col $k]}]
+            }
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend result [expr {[lindex $matrix $i $n] / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
+# Least-squares polynomial y = c0 + c1 x + ... of the given degree; needs more points than coefficients.
+proc modelfit::polyfit {xs ys degree} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "modelfit: [llength $xs] x values against [llength $ys] y values"
+    }
+    if {$count <= $degree} {
+        error "modelfit: $count points cannot fit degree $degree"
+    }
+    set terms [expr {$degree + 1}]
+    set matrix {}
+    set vector {}
+    for {set i 0} {$i < $terms} {incr i} {
+        set row {}
+        for {set j 0} {$j < $terms} {incr j} {
+            set sum 0.0
+            foreach x $xs {
+                set sum [expr {$sum + pow($x, $i + $j)}]
+            }
+            lappend row $sum
+        }
+        lappend matrix $row
+        set sum 0.0
+        foreach x $xs y $ys {
+            set sum [expr {$sum + $y * pow($x, $i)}]
+        }
+        lappend vector $sum
+    }
+    return [solve $matrix $vector]
+}
+
+proc modelfit::polyval {coefficients x} {
+    set y 0.0
+    set power 1.0
+    foreach c $coefficients {
+        set y [expr {$y + $c * $power}]
+        set power [expr {$power * $x}]
+    }
+    return $y
+}
+
+# Take the "model_step" lines of a forced-well run: well (V), delay (ns), timing error (ns), charge (fC).
+# Steps whose replica was killed (no completion, or no feedback edge) are left out.
+proc modelfit::steps {text} {
+    set found {}
+    set seen 0
+    foreach line [split $text "\n"] {
+        if {![string match "model_step *" [string trim $line]]} {
+            continue
+        }
+        set fields [lrange [string trim $line] 1 end]
+        if {[llength $fields] != 6} {
+            error "modelfit: garbled step line: $line"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "modelfit: garbled step line: $line"
+            }
+        }
+        incr seen
+        lassign $fields step well_mv delay_ns error_ns charge_fc high_ns
+        if {$delay_ns >= 199.0 || $error_ns == 0.0} {
+            continue
+        }
+        lappend found [list [expr {$well_mv / 1000.0}] $delay_ns $error_ns $charge_fc]
+    }
+    if {$seen == 0} {
+        error "modelfit: the run printed no well steps"
+    }
+    return $found
+}
+
+# Fit ln(d / 1 ns) as a quadratic in the well over one run's steps: coefficients, lowest and highest well,
+# and the mean of the timing error less the delay.
+proc modelfit::delay_fit {steps} {
+    if {[llength $steps] < 4} {
+        error "modelfit: [llength $steps] completed steps are too few for the delay fit"
+    }
+    set wells {}
+    set logs {}
+    set offsets {}
+    foreach step $steps {
+        lassign $step well delay error
+        lappend wells $well
+        lappend logs [expr {log($delay)}]
+        lappend offsets [expr {$error - $delay}]
+    }
+    set offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
+    return [list [polyfit $wells $logs 2] [tcl::mathfunc::min {*}$wells] [tcl::mathfunc::max {*}$wells] $offset]
+}
+
+# Slope of ln(d) with the code, linear in the well, from two fits at different codes over their common wells.
+proc modelfit::code_slope {fit8 fit code} {
+    lassign $fit8 coefficients8 low8 high8
+    lassign $fit coefficients low high
+    set from [expr {max($low8, $low)}]
+    set to [expr {min($high8, $high)}]
+    if {$to - $from < 0.03} {
+        error "modelfit: codes 8 and $code share too few wells for the code's slope"
+    }
+    set wells {}
+    set slopes {}
+    for {set i 0} {$i <= 4} {incr i} {
+        set well [expr {$from + ($to - $from) * $i / 4.0}]
+        lappend wells $well
+        lappend slopes [expr {([polyval $coefficients $well] - [polyval $coefficients8 $well]) / ($code - 8)}]
+    }
+    return [polyfit $wells $slopes 1]
+}
+
+# Pump charge per cycle against the timing error, boost off: the error where it crosses zero, then the UP and
+# DN currents as slopes through that point (uA, as fC per ns), from the steps within the kill window.
+proc modelfit::pump_fit {steps} {
+    set errors {}
+    set charges {}
+    foreach step $steps {
+        lassign $step well delay error charge
+        if {abs($error) <= 15.0} {
+            lappend errors $error
+            lappend charges $charge
+        }
+    }
+    set line [polyfit $errors $charges 1]
+    set offset [expr {-[lindex $line 0] / [lindex $line 1]}]
+    foreach side {up down} {
+        set sxy($side) 0.0
+        set sxx($side) 0.0
+        set n($side) 0
+    }
+    foreach step $steps {
+        lassign $step well delay error charge
+        set x [expr {$error - $offset}]
+        set side [expr {$x > 0 ? "up" : "down"}]
+        set sxy($side) [expr {$sxy($side) + $x * $charge}]
+        set sxx($side) [expr {$sxx($side) + $x * $x}]
+        incr n($side)
+    }
+    foreach side {up down} {
+        if {$n($side) < 2} {
+            error "modelfit: $n($side) steps on the $side side are too few for the pump's current"
+        }
+        set current($side) [expr {$sxy($side) / $sxx($side)}]
+    }
+    return [list $offset $current(up) $current(down)]
+}
+
+# Take the "model_pulse" lines of the detector run: cycle, skew (ns), C1 (mV), acquiring, charge (fC),
+# UP and DN widths (ns).
+proc modelfit::pulses {text} {
+    set found {}
+    foreach line [split $text "\n"] {
+        if {![string match "model_pulse *" [string trim $line]]} {
+            continue
+        }
+        set fields [lrange [string trim $line] 1 end]
+        if {[llength $fields] != 7} {
+            error "modelfit: garbled pulse line: $line"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "modelfit: garbled pulse line: $line"
+            }
+        }
+        lappend found $fields
+    }
+    if {[llength $found] == 0} {
+        error "modelfit: the detector run printed no pulses"
+    }
+    return $found
+}
+
+# From the detector run: the reset pulse (the shorter pulse with no skew), the boost current and delay (UP
+# with and without ACQUIRE at two skews), and the limit's pass curve (UP at one skew against C1).
+proc modelfit::detector_fit {pulses} {
+    set reset {}
+    set limit_points {}
+    foreach pulse $pulses {
+        lassign $pulse cycle skew c1_mv acquiring charge up dn
+        set key [format %.0f $skew]
+        if {$key == 0 && !$acquiring} {
+            lappend reset [expr {min($up, $dn)}]
+        }
+        if {$c1_mv < 250 && !$acquiring} {
+            set plain($key) $charge
+        }
+        if {$c1_mv < 250 && $acquiring} {
+            set boosted($key) [list $charge $up]
+        }
+        if {$key == 10 && !$acquiring} {
+            lappend limit_points [list [expr {$c1_mv / 1000.0}] $charge]
+        }
+    }
+    if {![llength $reset]} {
+        error "modelfit: the detector run has no cycle without skew"
+    }
+    foreach key {20 40} {
+        if {![info exists plain($key)] || ![info exists boosted($key)]} {
+            error "modelfit: the detector run lacks the boost cycles at $key ns"
+        }
+    }
+    lassign $boosted(20) charge20 width20
+    lassign $boosted(40) charge40 width40
+    set extra20 [expr {$charge20 - $plain(20)}]
+    set extra40 [expr {$charge40 - $plain(40)}]
+    set boost_ua [expr {($extra40 - $extra20) / ($width40 - $width20)}]
+    if {$boost_ua <= 0} {
+        error "modelfit: the boost adds no charge"
+    }
+    set boost_delay [expr {$width20 - $extra20 / $boost_ua}]
+
+    # logit of the share of UP that the limit passes, against C1, where it is neither whole nor nil
+    set limit_points [lsort -real -index 0 $limit_points]
+    set full [lindex $limit_points 0 1]
+    set xs {}
+    set ys {}
+    foreach point $limit_points {
+        lassign $point c1 charge
+        set pass [expr {$charge / $full}]
+        if {$pass > 0.03 && $pass < 0.97} {
+            lappend xs $c1
+            lappend ys [expr {log(1.0 / $pass - 1.0)}]
+        }
+    }
+    if {[llength $xs] < 2} {
+        error "modelfit: the limit's pass curve has [llength $xs] points inside its knee"
+    }
+    lassign [polyfit $xs $ys 1] intercept slope
+    if {$slope <= 0} {
+        error "modelfit: the limit passes more UP at a higher C1"
+    }
+    return [list [tcl::mathfunc::min {*}$reset] $boost_ua $boost_delay [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
+}
+
+# Write the model's parameters as SystemVerilog assignments. Names and values come as a flat list; an
+# array element is named as in the model, for example delay_coef[0][1][2].
+proc modelfit::write_parameters {path title values} {
+    set lines [list "// $title"]
+    foreach {name value} $values {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "modelfit: parameter $name has no value ($value)"
+        }
+        lappend lines [format "%s = %.9g;" $name $value]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
