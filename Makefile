@@ -5,7 +5,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CONFIGS := $(wildcard signoff/*.toml)
 export PDK_ROOT
 
-.PHONY: all logic layout extracted test trim-test signoff clean
+.PHONY: all logic layout extracted flow test trim-test signoff clean
 
 all: logic layout extracted
 
@@ -21,6 +21,10 @@ build/control/control.cdl: build/control/control.v scripts/netlist_control.tcl
 # ngspice takes no brackets in node names, so the bus bits become plain names
 build/control/control.spice: build/control/control.cdl
 	sed -e 's/\[\([0-9]*\)\]/\1/g' -e '1i * control netlist, written by make from the OpenROAD CDL' $< > $@
+
+# the control logic through the stock flow, with its routing and slack figures
+flow:
+	scripts/flow/run.sh
 
 layout: build/layout/shifter_pair.gds build/layout/replica.gds
 
