@@ -31,4 +31,4 @@ xlimit C1 UPOK NBIAS PBIAS VDDA 0 well_limit
 vpump_sense pump_out C1 0
 
 .option klu
-.save v(REF) v(FB) v(UP) v(DN) v(C1) i(vpump_sense)
+.save v(VDDA) v(REF) v(FB) v(UP) v(DN) v(C1) i(vpump_sense)

@@ -1,6 +1,6 @@
 * charge and pulse widths of each cycle, the first cycle left to settle
 
-tran 0.1n $&stop_time
+tran 0.5n $&stop_time 0 0.5n
 meas tran analog_supply avg v(VDDA) from=0 to=5n
 let half = analog_supply / 2
 
@@ -17,9 +17,6 @@ while k lt cycles
   let charge_fc = -1e15 * charge_c
   let up_ns = 1e9 * (up_fall - up_rise)
   let dn_ns = 1e9 * (dn_fall - dn_rise)
-  let skew_ns = skews[k]
-  let c1_mv = 1000 * c1_levels[k]
-  let acquiring = acquire_levels[k]
-  echo "model_pulse $&k $&skew_ns $&c1_mv $&acquiring $&charge_fc $&up_ns $&dn_ns"
+  echo "model_pulse $&k $&charge_fc $&up_ns $&dn_ns"
   let k = k + 1
 end

@@ -12,7 +12,7 @@ let charge = vector(steps)
 let delay = vector(steps)
 let high_time = vector(steps)
 let path_difference = vector(steps)
-let timing_error = vector(steps)
+let timing_error = 0 * vector(steps)
 
 * read each step's cycle
 let step = 0

@@ -325,3 +325,45 @@ Findings while closing the corners
      - serious
      - Preset runs start with EN high at the operating point (design note on preset starts)
      - ``preset_drop_mv`` of the trim, ripple and long-code benches
+
+Review of the lock indicator and the model bench
+------------------------------------------------
+
+The lock indicator and the model bench were reviewed before they were built by a reviewer given only the specification and the note of the change (now in the architecture note, sections on the lock indicator and the model). The reviewer worked the cases by hand and with a small sampled model of the loop, not with transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - At 4.5% correction a cycle (ff_hot) a LONG threshold near 4 ns and a count of 32 put LOCK only 3 to 4 cycles after the bench's lock, and a threshold 20% high puts it at the lock
+     - medium
+     - The threshold and the count are sized from the transistor waveforms at each corner (design note on the lock count)
+     - Rows on LOCK's rise against the lock count in the loop and trim benches; the logic bench
+   * - The transistor reference is a forced-well zero-charge well, not a closed-loop lock, and at ss and ff the corner's conditions are a point of the fitted grid
+     - high
+     - The grid runs at a code two away from the trim's, so the reference run at the trim's code is not in the fit. The zero-charge well against the trim bench's closed-loop locks on the extracted core: 202.8 against 199.4 mV at tt, 382.1 against 374.3 mV at ss_cold (376.4 mV with the limit in place), 59.8 against 57.8 mV at ff_hot. A closed-loop lock in the model bench would cost about 17 core-minutes a corner, so the zero-charge well stands, and its difference from the closed loop (2 to 8 mV, largest at ss_cold where the limit's knee acts) is stated in the datasheet
+     - Row ``model_agreement``; trim bench's ``well_mv``
+   * - Interpolating the delay linearly in VDDL overstates it at 0.55 V by 2 to 7%
+     - medium
+     - None needed: the model interpolates ln(d) in VDDL, not d
+     - model/replica.sv
+   * - Forced steps below the kill return the kill time, which biases a fit, and a model without the kill locks too fast
+     - medium
+     - The fit leaves out steps whose replica was killed, and the model's detector takes the kill as the completion
+     - Model fit tests (killed step left out)
+   * - The follower's and driver's dynamics, the limit and the lock timer's threshold come from no run in the model bench
+     - medium
+     - The driver's offset comes from the grid runs' operating points. The dynamics move the lock time, not the locked well, and take the figures of the replica_well and well_driver benches; the limit is a sharp gate at its trip. Stated beside the parameters and in the datasheet
+     - Model bench's parameter lines
+   * - The added runs were not costed
+     - medium
+     - Measured: the model bench takes about 10 core-minutes a corner (ten forced-well runs of about a minute and the detector run)
+     - CI's CPU line for the model bench
+   * - With BCLK stopped low, LOCK stays high while the filter holds
+     - low
+     - None built; the datasheet states that LOCK needs a running clock and that EN low for four cycles relocks
+     - Datasheet, lock indicator

@@ -33,8 +33,11 @@ module detector_pump (
         width = (error_ns < 0.0 ? -error_ns : error_ns) + p.reset_ns;
         if (acquiring && width > p.boost_delay_ns)
             charge = charge + (error_ns > 0.0 ? 1.0 : -1.0) * p.boost_ua * (width - p.boost_delay_ns);
+        // The limit gates UP within the pulse, so C1 stops at the trip point.
         if (charge > 0.0)
             charge = charge * up_pass(v);
+        if (charge > 1000.0 * p.c1_pf * (p.limit_v - v))
+            charge = v < p.limit_v ? 1000.0 * p.c1_pf * (p.limit_v - v) : 0.0;
         return charge;
     endfunction
 

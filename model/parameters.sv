@@ -4,7 +4,7 @@
 
 module model_parameters;
 
-    // replica delay at code 8: ln(d / 1 ns) = a0 + a1 w + a2 w^2, at each grid temperature and VDDL end
+    // replica delay at the grid's code: ln(d / 1 ns) = a0 + a1 w + a2 w^2, at each grid temperature and VDDL end
     real grid_temp [0:2];
     real grid_vddl [0:1];
     real delay_coef [0:2][0:1][0:2];
@@ -14,7 +14,8 @@ module model_parameters;
     // FB's fall less REF's fall, less the replica delay, in ns
     real error_offset [0:2][0:1];
 
-    // delay against code: d ln(d) / d code = code_slope0 + code_slope1 w
+    // delay against code: d ln(d) / d code = code_slope0 + code_slope1 w, from the grid's code
+    real grid_code;
     real code_slope0;
     real code_slope1;
 

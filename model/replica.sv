@@ -17,17 +17,17 @@ module replica_model (
 
     // Extend ln(d) past the fitted wells along the end's slope, so the delay stays monotonic in the well.
     function automatic real log_delay_at(int t, int v, real w);
-        real a0, a1, a2, edge;
+        real a0, a1, a2, end_well;
         a0 = p.delay_coef[t][v][0];
         a1 = p.delay_coef[t][v][1];
         a2 = p.delay_coef[t][v][2];
         if (w < p.well_low[t][v])
-            edge = p.well_low[t][v];
+            end_well = p.well_low[t][v];
         else if (w > p.well_high[t][v])
-            edge = p.well_high[t][v];
+            end_well = p.well_high[t][v];
         else
             return a0 + a1 * w + a2 * w * w;
-        return a0 + a1 * edge + a2 * edge * edge + (a1 + 2.0 * a2 * edge) * (w - edge);
+        return a0 + a1 * end_well + a2 * end_well * end_well + (a1 + 2.0 * a2 * end_well) * (w - end_well);
     endfunction
 
     // quadratic in temperature through the three grid points
@@ -50,7 +50,7 @@ module replica_model (
         real at_end [0:1];
         for (int j = 0; j < 2; j++)
             at_end[j] = across_temp(log_delay_at(0, j, w), log_delay_at(1, j, w), log_delay_at(2, j, w), t);
-        return $exp(across_vddl(at_end[0], at_end[1], v) + (c - 8) * (p.code_slope0 + p.code_slope1 * w));
+        return $exp(across_vddl(at_end[0], at_end[1], v) + (c - p.grid_code) * (p.code_slope0 + p.code_slope1 * w));
     endfunction
 
     function automatic real interface_offset(real v, real t);

@@ -19,28 +19,12 @@ set trim_header [looprun::header_at $corner_header [file join $folder trim_heade
 set grid_temps {0 27 70}
 set grid_vddls {0.52 0.58}
 
-# forced-well steps at code 8 over the grid, at the corner's VDDA
-set grid_runs {}
-foreach temp $grid_temps {
-    foreach vddl $grid_vddls {
-        set header [looprun::header_at $corner_header [file join $folder grid_${temp}_$vddl.spice] $temp $corner_vdd $vddl]
-        lappend grid_runs grid_${temp}_$vddl [dict create header $header code 8 wfirst 0.0 wstep 0.07 steps 7 print_steps 1]
-    }
-}
-
-# detector and pump from timed edges: no skew, the limit's knee at +10 ns, then +/-20 and +/-40 ns without
-# and with the boost
+# Run the detector and pump from timed edges: no skew, and +/-20 and +/-40 ns without and with the boost.
+# A cycle with no skew settles the jump of ACQUIRE. Returns the deck and its cycles as skew, C1 and ACQUIRE.
 proc detector_deck {folder header} {
     global root
-    set cycles {{0 0.2 0} {0 0.2 0}}
-    foreach c1 {0.30 0.34 0.35 0.36 0.37 0.38 0.39 0.40 0.42} {
-        lappend cycles [list 10 $c1 0]
-    }
-    foreach acquiring {0 1} {
-        foreach skew {20 40 -20 -40} {
-            lappend cycles [list $skew 0.2 $acquiring]
-        }
-    }
+    set cycles {{0 0.2 0} {0 0.2 0} {20 0.2 0} {-20 0.2 0} {40 0.2 0} {-40 0.2 0}}
+    lappend cycles {0 0.2 1} {20 0.2 1} {40 0.2 1} {-20 0.2 1} {-40 0.2 1}
     set vdd {{vdd}}
     foreach name {ref fb kill c1 acquire} {
         set points($name) {}
@@ -79,14 +63,28 @@ proc detector_deck {folder header} {
         ".control" \
         "let cycles = $k" \
         "let stop_time = [expr {200 * $k}]n" \
-        "compose skews values [join $skews]" \
-        "compose c1_levels values [join $levels]" \
-        "compose acquire_levels values [join $acquires]" \
         ".include \"$root/benches/model_detector_measure.inc\"" \
         ".endc" ".end"]
     set path [file join $folder detector.sp]
     looprun::write_file $path "[join $deck \n]\n"
-    return $path
+    return [list $path $cycles]
+}
+
+# Join the detector run's charges and widths to its cycles, as skew, C1 in mV and ACQUIRE before them.
+proc detector_pulses {log cycles} {
+    set lines {}
+    foreach line [split [looprun::read_file $log] "\n"] {
+        if {[string match "model_pulse *" $line]} {
+            set fields [lrange $line 1 end]
+            set k [lindex $fields 0]
+            if {[llength $fields] != 4 || ![string is integer -strict $k] || $k < 1 || $k >= [llength $cycles]} {
+                error "model: garbled detector line: $line"
+            }
+            lassign [lindex $cycles $k] skew c1 acquiring
+            lappend lines "model_pulse $k $skew [expr {1000 * $c1}] $acquiring [join [lrange $fields 1 end]]"
+        }
+    }
+    return [modelfit::pulses [join $lines "\n"]]
 }
 
 # Run the model once and return its figures, with the ramp's lines as ramp.
@@ -113,11 +111,34 @@ proc model_figure {values name} {
     return [dict get [looprun::figures $values $name] $name]
 }
 
-# transistor trim, with the grid and the detector run beside its first reading
-set extra $grid_runs
-lappend extra detector [dict create deck [detector_deck $folder $corner_header]]
+# transistor trim, with the detector run beside its first reading
+lassign [detector_deck $folder $corner_header] detector_path detector_cycles
+set extra [list detector [dict create deck $detector_path]]
 lassign [trimread::trim $folder $trim_header $process $extra] code exact step target runs
 looprun::say "code = $code"
+
+# Force the well in six steps of 40 mV at each grid point, at the corner's VDDA, at a code two away from the
+# trim's, so that the corner's own point of the grid is not the run that the model is compared with. Centre
+# the steps on the expected lock: the trim's readings at 27 C and 0.55 V, 3 mV higher for each degree colder
+# and 3.5 mV higher for each millivolt of VDDL lower.
+set grid_code [expr {$code <= 13 ? $code + 2 : $code - 2}]
+set grid_runs {}
+foreach temp $grid_temps {
+    foreach vddl $grid_vddls {
+        set header [looprun::header_at $corner_header [file join $folder grid_${temp}_$vddl.spice] $temp $corner_vdd $vddl]
+        set centre [expr {$target + $step * ($grid_code - $exact) + 0.003 * (27 - $temp) - 3.5 * ($vddl - 0.55)}]
+        set first [format %.3f [expr {min(0.26, max(0.0, $centre - 0.10))}]]
+        lappend grid_runs grid_${temp}_$vddl [dict create header $header code $grid_code wfirst $first wstep 0.04 steps 6 print_steps 1]
+    }
+}
+
+# The transistors' locked well at the trim's code and the corner's conditions, with the limit open as in the
+# trim's readings, centred on the same estimate; it runs beside the grid and is not used in the fit.
+set centre [expr {$target + $step * ($code - $exact) + 0.003 * (27 - $corner_temp) - 3.5 * ($corner_vddl - 0.55)}]
+set first [format %.3f [expr {min(0.25, max(0.0, $centre - 0.105))}]]
+lappend grid_runs reference [dict create header $corner_header code $code wfirst $first wstep 0.03 steps 8]
+set runs [dict merge $runs [looprun::simulate_all $folder $grid_runs]]
+looprun::say "grid_code = $grid_code"
 
 # delay over the grid
 set values {}
@@ -152,26 +173,28 @@ if {$other eq ""} {
 set fit8 [modelfit::delay_fit [modelfit::steps [looprun::read_file [file join $folder reading8.log]]]]
 set fit_other [modelfit::delay_fit [modelfit::steps [looprun::read_file [file join $folder reading$other.log]]]]
 lassign [modelfit::code_slope $fit8 $fit_other $other] slope0 slope1
-lappend values code_slope0 $slope0 code_slope1 $slope1
+lappend values code_slope0 $slope0 code_slope1 $slope1 grid_code $grid_code
 
 # interface, pump and limit
 set grid_values [dict get $runs grid_27_[lindex $grid_vddls 0]]
 lappend values ref_path_ns [model_figure $grid_values ref_path_ns] kill_ns [model_figure $grid_values kill_delay_ns]
 lassign [modelfit::pump_fit $all_steps] pump_offset up_ua down_ua
-lassign [modelfit::detector_fit [modelfit::pulses [looprun::read_file [file join $folder detector.log]]]] \
-    reset_ns boost_ua boost_delay_ns limit_v limit_width_v
+lassign [modelfit::detector_fit [detector_pulses [file join $folder detector.log] $detector_cycles]] \
+    reset_ns boost_ua boost_delay_ns
 lappend values up_ua $up_ua down_ua $down_ua offset_ns $pump_offset reset_ns $reset_ns \
-    boost_ua $boost_ua boost_delay_ns $boost_delay_ns limit_v $limit_v limit_width_v $limit_width_v
+    boost_ua $boost_ua boost_delay_ns $boost_delay_ns
 if {![llength $driver_offsets]} {
     error "model: no grid run locked inside its steps, so the driver's offset is unknown"
 }
 lappend values driver_offset_v [expr {[tcl::mathop::+ {*}$driver_offsets] / [llength $driver_offsets]}]
 
 # Blocks that the transistor runs here do not measure take their design values: the loop filter
-# (cells/loop_filter.spice), the replica-well follower (about 600 kHz and under 1 mV in the replica_well
-# bench), the 97 kHz domain filter, and the driver (about 130 kHz, 0.1 V/us) into 500 ohm and 100 pF.
-# The lock timer's trip comes from its own bench.
-lappend values c1_pf 5.0 c2_pf 2.7 r_kohm 200.0 follower_offset_v 0.0005 follower_tau_ns 265.0 \
+# (cells/loop_filter.spice), the limit as a sharp gate at its 390 mV trip (well_limit bench), the
+# replica-well follower (about 600 kHz and under 1 mV in the replica_well bench), the 97 kHz domain filter,
+# and the driver (about 130 kHz, 0.1 V/us) into 500 ohm and 100 pF. The lock timer's trip comes from its
+# own bench.
+lappend values c1_pf 5.0 c2_pf 2.7 r_kohm 200.0 limit_v 0.39 limit_width_v 0.001 \
+    follower_offset_v 0.0005 follower_tau_ns 265.0 \
     domain_tau_ns 1640.0 driver_tau_ns 1220.0 driver_slew_v_per_ns 1e-4 well_tau_ns 50.0 long_ns 5.0
 foreach {name value} $values {
     looprun::say "model_parameter $name $value"
@@ -211,19 +234,12 @@ foreach name {model_well_mv model_delay_ns model_delay_error_pct model_lock_cycl
 }
 set model_well [model_figure $lock model_well_mv]
 
-# the transistors' locked well at the same code, with the limit in place, about the model's lock
-set centre [expr {$model_well / 1000.0}]
-set first [expr {min(0.40 - 0.21, max(0.0, $centre - 0.105))}]
-set reference [looprun::simulate $folder reference [dict create header $corner_header code $code \
-    wfirst [format %.3f $first] wstep 0.03 steps 8 limit 1]]
-set transistor_well [trimread::pad_volts $reference $code]
-set transistor_mv [expr {1000 * $transistor_well}]
-looprun::say "transistor_well_mv = [format %.2f $transistor_mv]"
+set transistor_mv [expr {1000 * [trimread::pad_volts [dict get $runs reference] $code transistor]}]
 looprun::say "well_error_mv = [format %.2f [expr {abs($model_well - $transistor_mv)}]]"
 looprun::say "model: the model's lock against the extracted core's zero-charge well, code $code at $corner"
 
 # 0 to 70 C at the corner's supplies, at the model's code
-set ramp [run_model $folder code $model_code vddl $corner_vddl temp 0 ramp_to 70 cycles 250 ramp_cycles 1400]
+set ramp [run_model $folder code $model_code vddl $corner_vddl temp 0 ramp_to 70 cycles 250 ramp_cycles 7000]
 foreach point [dict get $ramp ramp] {
     lassign $point temp well_mv delay_ns
     looprun::say [format "ramp_at_%.0fc_well_mv = %.2f" $temp $well_mv]

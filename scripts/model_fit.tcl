@@ -110,10 +110,10 @@ proc modelfit::steps {text} {
     return $found
 }
 
-# Fit ln(d / 1 ns) as a quadratic in the well over one run's steps: coefficients, lowest and highest well,
-# and the mean of the timing error less the delay.
+# Fit ln(d / 1 ns) as a quadratic in the well over one run's steps, at least three: coefficients, lowest and
+# highest well, and the mean of the timing error less the delay.
 proc modelfit::delay_fit {steps} {
-    if {[llength $steps] < 4} {
+    if {[llength $steps] < 3} {
         error "modelfit: [llength $steps] completed steps are too few for the delay fit"
     }
     set wells {}
@@ -148,40 +148,53 @@ proc modelfit::code_slope {fit8 fit code} {
     return [polyfit $wells $slopes 1]
 }
 
-# Pump charge per cycle against the timing error, boost off: the error where it crosses zero, then the UP and
-# DN currents as slopes through that point (uA, as fC per ns), from the steps within the kill window.
+# Pump charge per cycle against the timing error, boost off: Q = up (e - offset) above the offset and
+# down (e - offset) below it, in uA as fC per ns. The offset is searched over -3 to 3 ns in 601 steps, each
+# with its two currents by least squares. Only steps with the well from 0.12 to 0.34 V and the error within
+# 40 ns count, clear of the pump's low end, the limit's knee and the kill.
 proc modelfit::pump_fit {steps} {
-    set errors {}
-    set charges {}
+    set points {}
     foreach step $steps {
         lassign $step well delay error charge
-        if {abs($error) <= 15.0} {
-            lappend errors $error
-            lappend charges $charge
+        if {$well >= 0.12 && $well <= 0.34 && abs($error) <= 40.0} {
+            lappend points [list $error $charge]
         }
     }
-    set line [polyfit $errors $charges 1]
-    set offset [expr {-[lindex $line 0] / [lindex $line 1]}]
-    foreach side {up down} {
-        set sxy($side) 0.0
-        set sxx($side) 0.0
-        set n($side) 0
-    }
-    foreach step $steps {
-        lassign $step well delay error charge
-        set x [expr {$error - $offset}]
-        set side [expr {$x > 0 ? "up" : "down"}]
-        set sxy($side) [expr {$sxy($side) + $x * $charge}]
-        set sxx($side) [expr {$sxx($side) + $x * $x}]
-        incr n($side)
-    }
-    foreach side {up down} {
-        if {$n($side) < 2} {
-            error "modelfit: $n($side) steps on the $side side are too few for the pump's current"
+    set best {}
+    for {set i 0} {$i <= 600} {incr i} {
+        set offset [expr {-3.0 + 0.01 * $i}]
+        foreach side {up down} {
+            set sxy($side) 0.0
+            set sxx($side) 0.0
+            set n($side) 0
         }
-        set current($side) [expr {$sxy($side) / $sxx($side)}]
+        foreach point $points {
+            lassign $point error charge
+            set x [expr {$error - $offset}]
+            set side [expr {$x > 0 ? "up" : "down"}]
+            set sxy($side) [expr {$sxy($side) + $x * $charge}]
+            set sxx($side) [expr {$sxx($side) + $x * $x}]
+            incr n($side)
+        }
+        if {$n(up) < 2 || $n(down) < 2} {
+            continue
+        }
+        set up [expr {$sxy(up) / $sxx(up)}]
+        set down [expr {$sxy(down) / $sxx(down)}]
+        set residual 0.0
+        foreach point $points {
+            lassign $point error charge
+            set x [expr {$error - $offset}]
+            set residual [expr {$residual + ($charge - ($x > 0 ? $up : $down) * $x) ** 2}]
+        }
+        if {$best eq "" || $residual < [lindex $best 0]} {
+            set best [list $residual $offset $up $down]
+        }
     }
-    return [list $offset $current(up) $current(down)]
+    if {$best eq ""} {
+        error "modelfit: too few steps on either side of zero charge for the pump's fit"
+    }
+    return [lrange $best 1 end]
 }
 
 # Take the "model_pulse" lines of the detector run: cycle, skew (ns), C1 (mV), acquiring, charge (fC),
@@ -209,66 +222,51 @@ proc modelfit::pulses {text} {
     return $found
 }
 
-# From the detector run: the reset pulse (the shorter pulse with no skew), the boost current and delay (UP
-# with and without ACQUIRE at two skews), and the limit's pass curve (UP at one skew against C1).
+# From the detector run: the reset pulse (the shorter pulse with no skew) and the boost's current and delay
+# (UP and DN with and without ACQUIRE at two skews each, averaged). The first cycle after ACQUIRE changes
+# only settles it.
 proc modelfit::detector_fit {pulses} {
     set reset {}
-    set limit_points {}
+    set previous 0
     foreach pulse $pulses {
         lassign $pulse cycle skew c1_mv acquiring charge up dn
         set key [format %.0f $skew]
+        if {$acquiring != $previous} {
+            set previous $acquiring
+            continue
+        }
         if {$key == 0 && !$acquiring} {
             lappend reset [expr {min($up, $dn)}]
         }
-        if {$c1_mv < 250 && !$acquiring} {
-            set plain($key) $charge
-        }
-        if {$c1_mv < 250 && $acquiring} {
-            set boosted($key) [list $charge $up]
-        }
-        if {$key == 10 && !$acquiring} {
-            lappend limit_points [list [expr {$c1_mv / 1000.0}] $charge]
-        }
+        set at($key,$acquiring) [list $charge $up $dn]
     }
     if {![llength $reset]} {
-        error "modelfit: the detector run has no cycle without skew"
+        error "modelfit: the detector run has no settled cycle without skew"
     }
-    foreach key {20 40} {
-        if {![info exists plain($key)] || ![info exists boosted($key)]} {
-            error "modelfit: the detector run lacks the boost cycles at $key ns"
+    foreach key {20 40 -20 -40} {
+        foreach acquiring {0 1} {
+            if {![info exists at($key,$acquiring)]} {
+                error "modelfit: the detector run lacks the boost cycles at $key ns"
+            }
         }
     }
-    lassign $boosted(20) charge20 width20
-    lassign $boosted(40) charge40 width40
-    set extra20 [expr {$charge20 - $plain(20)}]
-    set extra40 [expr {$charge40 - $plain(40)}]
-    set boost_ua [expr {($extra40 - $extra20) / ($width40 - $width20)}]
-    if {$boost_ua <= 0} {
-        error "modelfit: the boost adds no charge"
-    }
-    set boost_delay [expr {$width20 - $extra20 / $boost_ua}]
-
-    # logit of the share of UP that the limit passes, against C1, where it is neither whole nor nil
-    set limit_points [lsort -real -index 0 $limit_points]
-    set full [lindex $limit_points 0 1]
-    set xs {}
-    set ys {}
-    foreach point $limit_points {
-        lassign $point c1 charge
-        set pass [expr {$charge / $full}]
-        if {$pass > 0.03 && $pass < 0.97} {
-            lappend xs $c1
-            lappend ys [expr {log(1.0 / $pass - 1.0)}]
+    set currents {}
+    set delays {}
+    foreach sign {1 -1} {
+        set side [expr {$sign > 0 ? 1 : 2}]
+        set width20 [lindex $at([expr {20 * $sign}],1) $side]
+        set width40 [lindex $at([expr {40 * $sign}],1) $side]
+        set extra20 [expr {$sign * ([lindex $at([expr {20 * $sign}],1) 0] - [lindex $at([expr {20 * $sign}],0) 0])}]
+        set extra40 [expr {$sign * ([lindex $at([expr {40 * $sign}],1) 0] - [lindex $at([expr {40 * $sign}],0) 0])}]
+        set current [expr {($extra40 - $extra20) / ($width40 - $width20)}]
+        if {$current <= 0} {
+            error "modelfit: the boost adds no charge"
         }
+        lappend currents $current
+        lappend delays [expr {$width20 - $extra20 / $current}]
     }
-    if {[llength $xs] < 2} {
-        error "modelfit: the limit's pass curve has [llength $xs] points inside its knee"
-    }
-    lassign [polyfit $xs $ys 1] intercept slope
-    if {$slope <= 0} {
-        error "modelfit: the limit passes more UP at a higher C1"
-    }
-    return [list [tcl::mathfunc::min {*}$reset] $boost_ua $boost_delay [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
+    return [list [tcl::mathfunc::min {*}$reset] [expr {([lindex $currents 0] + [lindex $currents 1]) / 2.0}] \
+        [expr {([lindex $delays 0] + [lindex $delays 1]) / 2.0}]]
 }
 
 # Write the model's parameters as SystemVerilog assignments. Names and values come as a flat list; an

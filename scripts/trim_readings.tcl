@@ -16,8 +16,8 @@ proc trimread::options {header process code} {
 }
 
 # Take a reading only where the net charge crosses zero inside the steps, or from a replica early at
-# every step from 0 V, whose loop rests at its floor.
-proc trimread::pad_volts {values code} {
+# every step from 0 V, whose loop rests at its floor. The label names the printed figure.
+proc trimread::pad_volts {values code {label reading}} {
     set figures [looprun::figures $values {replica_well_mv crossing}]
     dict with figures {}
     if {$crossing > 0} {
@@ -27,7 +27,7 @@ proc trimread::pad_volts {values code} {
     } else {
         error "trim: at code $code the replica's net pump charge does not cross zero within the well steps"
     }
-    looprun::say "reading_code${code}_mv = [format %.2f $pad_mv]"
+    looprun::say "${label}_code${code}_mv = [format %.2f $pad_mv]"
     return [expr {$pad_mv / 1000.0}]
 }
 
