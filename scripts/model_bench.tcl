@@ -133,10 +133,18 @@ foreach temp $grid_temps {
 }
 
 # The transistors' locked well at the trim's code and the corner's conditions, with the limit open as in the
-# trim's readings, centred on the same estimate; it runs beside the grid and is not used in the fit.
-set centre [expr {$target + $step * ($code - $exact) + 0.003 * (27 - $corner_temp) - 3.5 * ($corner_vddl - 0.55)}]
-set first [format %.3f [expr {min(0.25, max(0.0, $centre - 0.105))}]]
-lappend grid_runs reference [dict create header $corner_header code $code wfirst $first wstep 0.03 steps 8]
+# trim's readings, centred on the same estimate; it runs beside the grid and is not used in the fit. Where
+# the corner's conditions are the trim's and the trim read that code, the reading serves; it enters the fit
+# only through the delay's slope with the code.
+set trim_conditions [expr {$corner_temp == 27 && $corner_vdd == 1.8 && $corner_vddl == 0.55}]
+if {$trim_conditions && [dict exists $runs reading$code]} {
+    dict set runs reference [dict get $runs reading$code]
+    looprun::say "model: the reference is the trim's reading at code $code"
+} else {
+    set centre [expr {$target + $step * ($code - $exact) + 0.003 * (27 - $corner_temp) - 3.5 * ($corner_vddl - 0.55)}]
+    set first [format %.3f [expr {min(0.25, max(0.0, $centre - 0.105))}]]
+    lappend grid_runs reference [dict create header $corner_header code $code wfirst $first wstep 0.03 steps 8]
+}
 set runs [dict merge $runs [looprun::simulate_all $folder $grid_runs]]
 looprun::say "grid_code = $grid_code"
 
