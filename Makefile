@@ -5,7 +5,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CONFIGS := $(wildcard signoff/*.toml)
 export PDK_ROOT
 
-.PHONY: all logic layout extracted flow test trim-test signoff clean
+.PHONY: all logic layout extracted flow test trim-test signoff plots clean
 
 all: logic layout extracted
 
@@ -52,6 +52,16 @@ trim-test:
 
 test: all
 	scripts/test
+
+# The datasheet's plots, from the built cells and the model bench's logs. Give PLOTS_OPTIONS="--rerun" to run
+# the simulations again, or "--models <folder>" to read the model logs from elsewhere.
+plots: build/plots/venv/matplotlib.stamp
+	build/plots/venv/bin/python scripts/plots/make_plots.py $(PLOTS_OPTIONS)
+
+build/plots/venv/matplotlib.stamp:
+	python3 -m venv build/plots/venv
+	build/plots/venv/bin/pip install --quiet matplotlib
+	touch $@
 
 clean:
 	rm -rf build
