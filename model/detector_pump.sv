@@ -23,6 +23,16 @@ module detector_pump (
         return 1.0 / (1.0 + $exp((v - p.limit_v) / p.limit_width_v));
     endfunction
 
+    // share of UP left near ground, between the measured levels of C1
+    function automatic real low_share(real v);
+        if (v <= p.low_well[0])
+            return p.low_share[0];
+        for (int i = 0; i < 5; i++)
+            if (v < p.low_well[i + 1])
+                return p.low_share[i] + (p.low_share[i + 1] - p.low_share[i]) * (v - p.low_well[i]) / (p.low_well[i + 1] - p.low_well[i]);
+        return p.low_share[5];
+    endfunction
+
     // net charge of one cycle, positive into C1, for FB late by error_ns
     function automatic real pump_charge(real error_ns, bit acquiring, real v);
         real charge, width;
@@ -35,7 +45,7 @@ module detector_pump (
             charge = charge + (error_ns > 0.0 ? 1.0 : -1.0) * p.boost_ua * (width - p.boost_delay_ns);
         // The limit gates UP within the pulse, so C1 stops at the trip point.
         if (charge > 0.0)
-            charge = charge * up_pass(v);
+            charge = charge * up_pass(v) * low_share(v);
         if (charge > 1000.0 * p.c1_pf * (p.limit_v - v))
             charge = v < p.limit_v ? 1000.0 * p.c1_pf * (p.limit_v - v) : 0.0;
         return charge;
@@ -79,10 +89,10 @@ module detector_pump (
         end
     end
 
-    // lock timer: LONG once a pulse has lasted long_ns
+    // lock timer: LONG once a pulse has lasted its trip time, which differs for UP and DN
     always @(posedge up or posedge dn) begin
         first_at = $realtime;
-        #(p.long_ns);
+        #(up && !dn ? p.long_up_ns : p.long_down_ns);
         if (up || dn)
             long_pulse = 1'b1;
     end

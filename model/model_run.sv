@@ -22,7 +22,7 @@ module model_run;
     real temp_from, temp_to;
     real delays [0:99999];
     real wells [0:99999];
-    bit  lock_was;
+    bit  lock_was, trace;
 
     // beat clock, first rise at 10 ns
     initial begin
@@ -45,6 +45,7 @@ module model_run;
             temp_to = temp_from;
         if (!$value$plusargs("ramp_cycles=%d", ramp_cycles))
             ramp_cycles = 0;
+        trace = $test$plusargs("trace");
         code = code_value[3:0];
         temp = temp_from;
     end
@@ -65,6 +66,8 @@ module model_run;
         if (!lock && lock_was)
             lock_falls = lock_falls + 1;
         lock_was = lock;
+        if (trace)
+            $display("model_cycle %0d %0.4f %0.3f %0.3f %0d", cycle, delay_ns, 1000.0 * replica_well, 1000.0 * domain_well, lock);
         if (ramp_cycles > 0 && cycle > cycles)
             temp = temp_from + (temp_to - temp_from) * (cycle - cycles) / ramp_cycles;
         if (ramp_cycles > 0 && cycle >= cycles && (cycle - cycles) % (ramp_cycles / 7) == 0)

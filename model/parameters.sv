@@ -30,7 +30,12 @@ module model_parameters;
     real reset_ns;
     real boost_ua;
     real boost_delay_ns;
-    real long_ns;
+    real long_up_ns;
+    real long_down_ns;
+
+    // share of the pump's UP charge, base and boost, left with C1 near ground, at six levels of C1
+    real low_well [0:5];
+    real low_share [0:5];
 
     // well limit: UP passes 1 / (1 + exp((c1 - limit_v) / limit_width_v))
     real limit_v;

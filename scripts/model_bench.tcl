@@ -20,13 +20,17 @@ set grid_temps {0 27 70}
 set grid_vddls {0.52 0.58}
 
 # Run the detector and pump from timed edges: no skew, and +/-20 and +/-40 ns without and with the boost.
-# A cycle with no skew settles the jump of ACQUIRE. Returns the deck and its cycles as skew, C1 and ACQUIRE.
+# A cycle with no skew settles the jump of ACQUIRE. Beside them a second pair charges the loop filter from
+# 0 V with FB 40 ns late and the boost on for 23 cycles. Returns the deck and its cycles as skew, C1 and ACQUIRE.
 proc detector_deck {folder header} {
     global root
     set cycles {{0 0.2 0} {0 0.2 0} {20 0.2 0} {-20 0.2 0} {40 0.2 0} {-40 0.2 0}}
     lappend cycles {0 0.2 1} {20 0.2 1} {40 0.2 1} {-20 0.2 1} {-40 0.2 1}
+    while {[llength $cycles] < 24} {
+        lappend cycles {0 0.2 0}
+    }
     set vdd {{vdd}}
-    foreach name {ref fb kill c1 acquire} {
+    foreach name {ref fb kill c1 acquire fb_ramp} {
         set points($name) {}
     }
     set skews {}
@@ -40,10 +44,11 @@ proc detector_deck {folder header} {
         set fb_fall [expr {$ref_fall + $skew}]
         lappend points(ref) "[expr {$start + 10}]n 0 [expr {$start + 11}]n $vdd ${ref_fall}n $vdd [expr {$ref_fall + 1}]n 0"
         lappend points(fb) "${fb_fall}n $vdd [expr {$fb_fall + 1}]n 0 [expr {$start + 190}]n 0 [expr {$start + 191}]n $vdd"
+        lappend points(fb_ramp) "[expr {$ref_fall + 40}]n $vdd [expr {$ref_fall + 41}]n 0 [expr {$start + 190}]n 0 [expr {$start + 191}]n $vdd"
         lappend points(kill) "[expr {$start + 170}]n 0 [expr {$start + 171}]n $vdd [expr {$start + 180}]n $vdd [expr {$start + 181}]n 0"
-        lappend points(c1) "[expr {$start + 2}]n $c1 [expr {$start + 5}]n $c1"
+        lappend points(c1) "[expr {$start + 2}]n $c1 [expr {$start + 195}]n $c1"
         set level [expr {$acquiring ? $vdd : 0}]
-        lappend points(acquire) "[expr {$start + 2}]n $level [expr {$start + 5}]n $level"
+        lappend points(acquire) "[expr {$start + 2}]n $level [expr {$start + 195}]n $level"
         lappend skews $skew
         lappend levels $c1
         lappend acquires $acquiring
@@ -56,6 +61,8 @@ proc detector_deck {folder header} {
         ".include \"$root/benches/model_detector.inc\"" \
         "vref ref_source 0 pwl(0 0 [join $points(ref)])" \
         "vfb fb_source 0 pwl(0 $vdd [join $points(fb)])" \
+        "vref_ramp ref_ramp_source 0 pwl(0 0 [join $points(ref)])" \
+        "vfb_ramp fb_ramp_source 0 pwl(0 $vdd [join $points(fb_ramp)])" \
         "vkill kill_source 0 pwl(0 0 [join $points(kill)])" \
         "vpump_force pump_out 0 pwl(0 0.2 [join $points(c1)])" \
         "vacquire_source acquire_source 0 pwl(0 0 [join $points(acquire)])" \
@@ -185,12 +192,27 @@ lappend values code_slope0 $slope0 code_slope1 $slope1 grid_code $grid_code
 
 # interface, pump and limit
 set grid_values [dict get $runs grid_27_[lindex $grid_vddls 0]]
-lappend values ref_path_ns [model_figure $grid_values ref_path_ns] kill_ns [model_figure $grid_values kill_delay_ns]
+# The kill ends a late completion at its delay after CKL falls, which is the timing error less REF's path.
+set ref_path [model_figure $grid_values ref_path_ns]
+lappend values ref_path_ns $ref_path kill_ns [expr {[model_figure $grid_values kill_delay_ns] - $ref_path}]
 lassign [modelfit::pump_fit $all_steps] pump_offset up_ua down_ua
 lassign [modelfit::detector_fit [detector_pulses [file join $folder detector.log] $detector_cycles]] \
     reset_ns boost_ua boost_delay_ns
 lappend values up_ua $up_ua down_ua $down_ua offset_ns $pump_offset reset_ns $reset_ns \
     boost_ua $boost_ua boost_delay_ns $boost_delay_ns
+
+# the pump's low end as the loop meets it from 0 V
+set low_levels {0.0 0.02 0.04 0.07 0.1 0.15}
+foreach level $low_levels share [modelfit::low_end [looprun::read_file [file join $folder detector.log]] $low_levels] i {0 1 2 3 4 5} {
+    lappend values low_well\[$i\] $level low_share\[$i\] $share
+}
+
+# lock timer's trip into a 20 ns UP and DN pulse
+set long_line [lsearch -inline -regexp [split [looprun::read_file [file join $folder detector.log]] "\n"] {^model_long }]
+if {[llength $long_line] != 3 || ![string is double -strict [lindex $long_line 1]] || ![string is double -strict [lindex $long_line 2]]} {
+    error "model: the detector run printed no lock timer trip"
+}
+lappend values long_up_ns [lindex $long_line 1] long_down_ns [lindex $long_line 2]
 if {![llength $driver_offsets]} {
     error "model: no grid run locked inside its steps, so the driver's offset is unknown"
 }
@@ -199,11 +221,10 @@ lappend values driver_offset_v [expr {[tcl::mathop::+ {*}$driver_offsets] / [lle
 # Blocks that the transistor runs here do not measure take their design values: the loop filter
 # (cells/loop_filter.spice), the limit as a sharp gate at its 390 mV trip (well_limit bench), the
 # replica-well follower (about 600 kHz and under 1 mV in the replica_well bench), the 97 kHz domain filter,
-# and the driver (about 130 kHz, 0.1 V/us) into 500 ohm and 100 pF. The lock timer's trip comes from its
-# own bench.
+# and the driver (about 130 kHz, 0.1 V/us) into 500 ohm and 100 pF.
 lappend values c1_pf 5.0 c2_pf 2.7 r_kohm 200.0 limit_v 0.39 limit_width_v 0.001 \
     follower_offset_v 0.0005 follower_tau_ns 265.0 \
-    domain_tau_ns 1640.0 driver_tau_ns 1220.0 driver_slew_v_per_ns 1e-4 well_tau_ns 50.0 long_ns 5.0
+    domain_tau_ns 1640.0 driver_tau_ns 1220.0 driver_slew_v_per_ns 1e-4 well_tau_ns 50.0
 foreach {name value} $values {
     looprun::say "model_parameter $name $value"
 }

@@ -269,6 +269,52 @@ proc modelfit::detector_fit {pulses} {
         [expr {([lindex $delays 0] + [lindex $delays 1]) / 2.0}]]
 }
 
+# The pump's low end, from the filter charged from 0 V with FB late by the same time in every cycle: lines
+# "model_ramp_pump cycle C1_mV charge_fC". Returns the share of the charge left at each of the given C1
+# levels (V), against the mean charge of the cycles that start with C1 at 150 mV or more, interpolated
+# between cycles; below the first cycle's C1 the first cycle's share holds.
+proc modelfit::low_end {text levels} {
+    set points {}
+    foreach line [split $text "\n"] {
+        if {![string match "model_ramp_pump *" [string trim $line]]} {
+            continue
+        }
+        set fields [lrange [string trim $line] 1 end]
+        if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 1]] || ![string is double -strict [lindex $fields 2]]} {
+            error "modelfit: garbled low-end line: $line"
+        }
+        lappend points [list [expr {[lindex $fields 1] / 1000.0}] [lindex $fields 2]]
+    }
+    set points [lsort -real -index 0 $points]
+    set full {}
+    foreach point $points {
+        if {[lindex $point 0] >= 0.15} {
+            lappend full [lindex $point 1]
+        }
+    }
+    if {[llength $full] < 2} {
+        error "modelfit: the low-end run reached 150 mV in [llength $full] cycles, too few for its full charge"
+    }
+    set full [expr {[tcl::mathop::+ {*}$full] / [llength $full]}]
+    set shares {}
+    foreach level $levels {
+        if {$level > [lindex $points end 0]} {
+            error "modelfit: the low-end run does not reach C1 at $level V"
+        }
+        set share [expr {[lindex $points 0 1] / $full}]
+        foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+            lassign $a x0 y0
+            lassign $b x1 y1
+            if {$level >= $x0 && $level <= $x1 && $x1 > $x0} {
+                set share [expr {($y0 + ($y1 - $y0) * ($level - $x0) / ($x1 - $x0)) / $full}]
+                break
+            }
+        }
+        lappend shares [expr {min(1.0, max(0.0, $share))}]
+    }
+    return $shares
+}
+
 # Write the model's parameters as SystemVerilog assignments. Names and values come as a flat list; an
 # array element is named as in the model, for example delay_coef[0][1][2].
 proc modelfit::write_parameters {path title values} {

@@ -51,6 +51,10 @@ test detector-fit-known {reset 1.5 ns, boost 1 uA after 14 ns on both sides} -bo
     rounded [modelfit::detector_fit [modelfit::pulses [case known_pulses]]] 2
 } -result {1.50 1.00 14.00}
 
+test low-end-known {shares of min(1, 0.3 + 7 C1) at five levels} -body {
+    rounded [modelfit::low_end [case known_low_end] {0.0 0.02 0.04 0.07 0.15}] 2
+} -result {0.30 0.44 0.58 0.79 1.00}
+
 # missing or garbled input
 test steps-none {a run that printed no steps fails} -body {
     modelfit::steps "replica_well_mv = 200\n"
@@ -75,6 +79,18 @@ test pulses-none {a detector run that printed no pulses fails} -body {
 test detector-fit-no-boost {a detector run without its boost cycles fails} -body {
     modelfit::detector_fit [lrange [modelfit::pulses [case known_pulses]] 0 end-2]
 } -returnCodes error -match glob -result {*lacks the boost cycles*}
+
+test low-end-short {a run that stays below 150 mV has no full charge} -body {
+    modelfit::low_end [join [lrange [split [case known_low_end] "\n"] 0 6] "\n"] {0.0}
+} -returnCodes error -match glob -result {*too few for its full charge}
+
+test low-end-garbled {a low-end line with a word for a number fails} -body {
+    modelfit::low_end "model_ramp_pump 1 abc 2.0\n" {0.0}
+} -returnCodes error -match glob -result {modelfit: garbled low-end line:*}
+
+test low-end-beyond {a level above the run's highest C1 fails} -body {
+    modelfit::low_end [case known_low_end] {0.25}
+} -returnCodes error -result {modelfit: the low-end run does not reach C1 at 0.25 V}
 
 test parameters-nan {a parameter without a number is not written} -body {
     modelfit::write_parameters [file join [temporaryDirectory] params.svh] title {up_ua nan}

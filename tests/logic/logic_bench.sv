@@ -139,6 +139,7 @@ module logic_bench;
     // Time each detector pulse from the first of UP and DN to the end of both.
     bit  pulse_on = 0;
     real pulse_start = 0.0;
+    real trip_ns = 0.0;
     int  long_pulses = 0;
     int  lock_falls = 0;
 
@@ -146,12 +147,13 @@ module logic_bench;
         if (!pulse_on) begin
             pulse_on = 1;
             pulse_start = $realtime;
+            trip_ns = dut.up && !dut.dn ? p.long_up_ns : p.long_down_ns;
         end
 
     always @(negedge dut.up or negedge dut.dn)
         if (pulse_on && !dut.up && !dut.dn) begin
             pulse_on = 0;
-            if ($realtime - pulse_start > p.long_ns) begin
+            if ($realtime - pulse_start > trip_ns) begin
                 long_pulses++;
                 rises_since_long = 0;
                 expect_that(lock === 1'b0,
@@ -160,7 +162,7 @@ module logic_bench;
         end
 
     function automatic bit long_under_way();
-        return pulse_on && $realtime - pulse_start > p.long_ns - 0.001;
+        return pulse_on && $realtime - pulse_start > trip_ns - 0.001;
     endfunction
 
     // LOCK: cleared at once by LONG, and never set within LOCK_CYCLES edges of a long pulse or of RUN
