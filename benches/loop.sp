@@ -7,12 +7,12 @@ globodybias loop at code 8 from a well at 0 V
 .param code=8 enable_at=800n
 
 .option klu
-.save v(VDDL) v(VDDA) v(xdut.ckl) v(xdut.mux) v(xdut.run) v(WELL) v(WELL_TEST) v(xdut.c1) v(xdut.pwr) i(vdda_source)
-.tran 1n 18.011u 0 0.5n
+.save v(VDDL) v(VDDA) v(xdut.ckl) v(xdut.mux) v(xdut.run) v(LOCK) v(WELL) v(WELL_TEST) v(xdut.c1) v(xdut.pwr) i(vdda_source)
+.tran 1n 22.011u 0 0.5n
 
 .control
 run
-let cycles = 90
+let cycles = 110
 let first = 5
 let quiet_needed = 20
 .include measure_loop.inc

@@ -7,6 +7,7 @@
 .include ../cells/replica.spice
 .include ../cells/shifter_pair.spice
 .include ../cells/phase_detector.spice
+.include ../cells/lock_timer.spice
 .include ../cells/charge_pump.spice
 .include ../cells/well_limit.spice
 .include ../cells/loop_filter.spice

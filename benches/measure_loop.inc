@@ -6,9 +6,11 @@ let half_analog = analog_supply / 2
 
 * per-cycle replica delay
 let delay = vector(cycles + 1)
+let launches = vector(cycles + 1)
 let k = 1
 while k <= cycles
   meas tran launch when v(xdut.ckl)=$&half rise=$&k
+  let launches[k] = launch
   let stop = launch + 199n
   let completion = 0
   meas tran completion when v(xdut.mux)=$&half fall=1 from=$&launch to=$&stop
@@ -61,6 +63,33 @@ let samples = length(run_level)
 let run_drop = run_level[0, samples - 2] gt run_level[1, samples - 1]
 let run_falls = mean(run_drop) * length(run_drop)
 
+* LOCK rise, counted from the cycle EN rises as the lock is, and LOCK falls after it
+* LOCK rises on a REF rising edge, just after its cycle's launch. A LOCK that never rises reads 1000 cycles.
+let lock_level = v(LOCK) gt half_analog
+let lock_rise_cycles = 1000
+if vecmax(lock_level) gt 0
+  let lock_samples = length(lock_level)
+  let i = 0
+  while lock_level[i] lt 1
+    let i = i + 1
+  end
+  let lock_rise_time = time[i]
+  let lock_rise_cycle = 0
+  let k = 1
+  while k <= cycles
+    if launches[k] le lock_rise_time
+      let lock_rise_cycle = k
+    end
+    let k = k + 1
+  end
+  let lock_rise_cycles = lock_rise_cycle - first + 1
+  let lock_drop = lock_level[0, lock_samples - 2] gt lock_level[1, lock_samples - 1]
+  let lock_falls = mean(lock_drop) * length(lock_drop)
+else
+  let lock_falls = 0
+end
+let lock_after_lock_cycles = lock_rise_cycles - lock_cycles
+
 * well and supply over the last 20 cycles
 let from = 10n + (cycles - 20) * 200n
 let to = 10n + cycles * 200n
@@ -76,6 +105,9 @@ echo "delay_error_pct = $&delay_error_pct"
 echo "lock_cycles = $&lock_cycles"
 echo "locked = $&locked"
 echo "run_falls = $&run_falls"
+echo "lock_rise_cycles = $&lock_rise_cycles"
+echo "lock_after_lock_cycles = $&lock_after_lock_cycles"
+echo "lock_falls = $&lock_falls"
 echo "well_mv = $&well_mv"
 echo "pad_mv = $&pad_mv"
 echo "supply_current_ua = $&supply_current_ua"

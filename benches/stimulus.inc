@@ -44,4 +44,7 @@ cwell_logic WELL VDDL 2p
 * test pad and probe
 cpad WELL_TEST 0 2p
 
-xdut VDDA VDDL 0 BCLK EN TRIM0 TRIM1 TRIM2 TRIM3 IBIAS VPW WELL_TEST globodybias
+* lock output into a logic input and wire
+cload_lock LOCK 0 20f
+
+xdut VDDA VDDL 0 BCLK EN TRIM0 TRIM1 TRIM2 TRIM3 IBIAS VPW WELL_TEST LOCK globodybias

@@ -1,6 +1,6 @@
 * globodybias top level
 
-.subckt globodybias VDDA VDDL VSS BCLK EN TRIM0 TRIM1 TRIM2 TRIM3 IBIAS VPW WELL_TEST
+.subckt globodybias VDDA VDDL VSS BCLK EN TRIM0 TRIM1 TRIM2 TRIM3 IBIAS VPW WELL_TEST LOCK
 
 * bias
 xbias IBIAS NBIAS PBIAS VDDA VSS bias
@@ -13,13 +13,15 @@ xreplica BCLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM0_N TRIM1_N TRIM2_N TRIM3_N CKL CKL_N 
 xshifters CKL CKL_N MUX MUX_N REF FB VDDA VSS shifter_pair
 
 * control logic, clocked by the reference path
-xcontrol ACQUIRE REF EN FB HOLD RUN TRIM0 TRIM1 TRIM2 TRIM3 TRIM0_N TRIM1_N TRIM2_N TRIM3_N VDDA VSS control
+xcontrol ACQUIRE REF EN FB HOLD LOCK LONG RUN TRIM0 TRIM1 TRIM2 TRIM3 TRIM0_N TRIM1_N TRIM2_N TRIM3_N VDDA VSS control
 
-* REF clocks two flip-flops and FB one, so one more clock pin on FB keeps the shifter pair matched.
-xclock_dummy FB VDDA VSS control_clock_load
+* REF clocks nine flip-flops (synchroniser, quiet count and LOCK) and FB one, so eight more clock pins on FB
+* keep the shifter pair matched.
+xclock_dummy FB VDDA VSS control_clock_pins
 
 * detector, pump, limit and filter
 xdetector REF FB KILL RUN UP UPB DN DNB VDDA VSS phase_detector
+xlock_timer UP DN LONG NBIAS VDDA VSS lock_timer
 xlimit C1 UPOK NBIAS PBIAS VDDA VSS well_limit
 xpump UP UPB DN DNB UPOK ACQUIRE C1 NBIAS PBIAS VDDA VSS charge_pump
 xfilter C1 C2 HOLD VSS loop_filter
@@ -40,3 +42,12 @@ xtest_resistor VPW WELL_TEST VSS sky130_fd_pr__res_high_po w=0.35 l=20
 .subckt control_clock_load CLK VDD VSS
 xflop CLK VSS VSS VSS VSS VDD VDD flop_q sky130_fd_sc_hd__dfrtp_1
 .ends control_clock_load
+
+* eight flip-flops' clock pins, as their first two clock inverters at eight times the width
+* Two inverters stand in for eight whole flip-flops, which would add about 200 devices to every run of the macro.
+.subckt control_clock_pins CLK VDD VSS
+xfirst_n CLOCK_B CLK VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xfirst_p CLOCK_B CLK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5.12 l=0.15 nf=1 ad=1.485 as=1.485 pd=10.82 ps=10.82
+xsecond_n CLOCK CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xsecond_p CLOCK CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5.12 l=0.15 nf=1 ad=1.485 as=1.485 pd=10.82 ps=10.82
+.ends control_clock_pins

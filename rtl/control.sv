@@ -1,9 +1,10 @@
 // globodybias control
 
 module control #(
-    // quiet beat cycles before LOCK rises: longer than the quiet stretches of the acquisition's overshoot,
-    // and about twenty cycles after the 1 ns lock at a loop gain of 0.075 a cycle
-    parameter int LOCK_CYCLES = 32
+    // quiet beat cycles before LOCK rises: longer than the quiet stretches of the acquisition's overshoot, and well
+    // over the 5 to 21 cycles the loop takes from its last long pulse to the 1 ns lock. The 21 are at ff_hot, the
+    // lowest loop gain, where 32 would leave LOCK only 3 to 11 cycles after the lock.
+    parameter int LOCK_CYCLES = 48
 ) (
     input  wire       clk,
     input  wire       fb,

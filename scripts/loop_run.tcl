@@ -113,7 +113,7 @@ proc looprun::write_deck {folder name options} {
         lappend deck ".param enabled=1" ".ic v(xdut.c1)=$well v(xdut.c2)=$well"
     }
     lappend deck \
-        ".save v(VDDL) v(VDDA) v(xdut.ckl) v(xdut.mux) v(xdut.run) v(xdut.pwr) v(WELL) v(WELL_TEST) v(xdut.c1) i(vdda_source) i(vddl_source)" \
+        ".save v(VDDL) v(VDDA) v(xdut.ckl) v(xdut.mux) v(xdut.run) v(LOCK) v(xdut.pwr) v(WELL) v(WELL_TEST) v(xdut.c1) i(vdda_source) i(vddl_source)" \
         ".tran 1n $stop 0 0.5n" \
         ".control" \
         "run" \

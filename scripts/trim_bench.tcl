@@ -17,8 +17,8 @@ looprun::say "step_mv = [format %.2f [expr {$step * 1000}]]"
 looprun::say "target_mv = [format %.1f [expr {$target * 1000}]]"
 
 # lock at the corner from a well at 0 V with the chosen code
-set options [looprun::options header $corner_header code $code cycles 106 quiet 20]
+set options [looprun::options header $corner_header code $code cycles 126 quiet 20]
 set values [looprun::simulate $folder lock $options]
-foreach {name value} [looprun::figures $values {delay_error_pct well_mv lock_cycles locked run_falls settled_delay_ns supply_current_ua}] {
+foreach {name value} [looprun::figures $values {delay_error_pct well_mv lock_cycles locked run_falls lock_rise_cycles lock_after_lock_cycles lock_falls settled_delay_ns supply_current_ua}] {
     looprun::say "$name = $value"
 }

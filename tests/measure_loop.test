@@ -8,7 +8,7 @@ source [file join $here .. scripts loop_run.tcl]
 set measure [file normalize [file join $here .. benches measure_loop.inc]]
 
 # Write a deck whose launch node and mux node follow known delays, one per cycle (0 for no completion).
-proc known_deck {name delays {mux_node MUX} {run_wave {PWL(0 0 900n 0 902n 1.8)}}} {
+proc known_deck {name delays {mux_node MUX} {run_wave {PWL(0 0 900n 0 902n 1.8)}} {lock_wave 0}} {
     set cycles [llength $delays]
     set points [list 0 0.55]
     set cycle 0
@@ -29,6 +29,7 @@ proc known_deck {name delays {mux_node MUX} {run_wave {PWL(0 0 900n 0 902n 1.8)}
         "vrun RUN 0 $run_wave" \
         ".ends fake_macro" \
         "xdut fake_macro" \
+        "vlock LOCK 0 $lock_wave" \
         "vlogic VDDL 0 0.55" \
         "vdda_source VDDA 0 1.8" \
         "rload VDDA 0 100k" \
@@ -64,6 +65,29 @@ test known-lock {settled delay, error and lock cycle of a known run} -body {
         [format %.1f [dict get $values pad_mv]] [format %.1f [dict get $values supply_current_ua]] \
         [format %.0f [dict get $values run_falls]]
 } -result {101.00 1.00 6 0 200.0 190.0 18.0 0}
+
+test known-lock-never {a LOCK that never rises reads 1000 cycles and no fall} -body {
+    set values [run_deck [known_deck never $settling]]
+    list [format %.0f [dict get $values lock_rise_cycles]] [format %.0f [dict get $values lock_after_lock_cycles]] \
+        [format %.0f [dict get $values lock_falls]]
+} -result {1000 994 0}
+
+test known-lock-rise {LOCK rising 5 ns into cycle 20 counts 16 cycles from EN, 10 after the lock} -body {
+    set values [run_deck [known_deck rise $settling MUX {PWL(0 0 900n 0 902n 1.8)} {PWL(0 0 3815n 0 3816n 1.8)}]]
+    list [format %.0f [dict get $values lock_rise_cycles]] [format %.0f [dict get $values lock_after_lock_cycles]] \
+        [format %.0f [dict get $values lock_falls]]
+} -result {16 10 0}
+
+test known-lock-early {LOCK rising in cycle 8, before the lock in cycle 10, reads a negative distance} -body {
+    set values [run_deck [known_deck before $settling MUX {PWL(0 0 900n 0 902n 1.8)} {PWL(0 0 1415n 0 1416n 1.8)}]]
+    list [format %.0f [dict get $values lock_rise_cycles]] [format %.0f [dict get $values lock_after_lock_cycles]]
+} -result {4 -2}
+
+test lock-falls {LOCK dropping for one cycle and for good counts two falls, and its first rise} -body {
+    set wave {PWL(0 0 3015n 0 3016n 1.8 4000n 1.8 4002n 0 4200n 0 4202n 1.8 5000n 1.8 5002n 0)}
+    set values [run_deck [known_deck lock_dropped $settling MUX {PWL(0 0 900n 0 902n 1.8)} $wave]]
+    list [format %.0f [dict get $values lock_rise_cycles]] [format %.0f [dict get $values lock_falls]]
+} -result {12 2}
 
 test known-early {a settled delay short of 100 ns counts as an error of the same size} -body {
     set values [run_deck [known_deck early [concat {0 0 0 0 60 80} [lrepeat 24 97.0]]]]
