@@ -367,3 +367,33 @@ The lock indicator and the model bench were reviewed before they were built by a
      - low
      - None built; the datasheet states that LOCK needs a running clock and that EN low for four cycles relocks
      - Datasheet, lock indicator
+
+Review of a proposed end of acquisition at the first quiet cycle
+----------------------------------------------------------------
+
+The transistor locks from 0 V approach from above at every corner and never complete early, so ACQUIRE stays high after a quiet lock. A change that would also end acquisition at the first beat cycle without LONG was reviewed before it was built, by a reviewer given only the specification and the note of the change, who worked the cases by hand and with a behavioural model of the pump and filter, not with transistors. The change was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Under the 50 mV square wave a cycle 45 ns early has FB falling about 55 ns after REF rises, while REF is still high, so the existing flag already ends acquisition within the first half-period of noise; the change would add nothing there
+     - high
+     - The change is dropped. The boost stays armed only until the first completion ahead of REF's fall, which the square wave brings within its first half-period
+     - Logic bench (ACQUIRE cleared by the first FB fall with REF high)
+   * - With the boost off, the base current alone still puts about 58 fC a cycle into the filter at +/-45 ns, 7 to 15 mV of ripple in a behavioural model, so ending the boost does not meet the ripple row
+     - high
+     - None in this change; the ripple row stays in the pending list with its figures
+     - Row ``well_ripple``
+   * - After a clock stopped high the pump drains the well to 0 V in about 1.2 us, and with acquisition ended the relock runs on the base current, which fades near 0 V
+     - medium
+     - The datasheet says to drop EN for at least four cycles after a stopped clock, which rearms the boost
+     - Datasheet, operation
+   * - A flag with no clear but EN low can power up set if EN is tied high
+     - low
+     - The pin table requires EN low while the supplies come up
+     - Powerup bench (EN low for 10 us)
