@@ -5,7 +5,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CONFIGS := $(wildcard signoff/*.toml)
 export PDK_ROOT
 
-.PHONY: all logic layout extracted flow test trim-test signoff plots clean
+.PHONY: all logic layout extracted flow loop test trim-test signoff plots clean
 
 all: logic layout extracted
 
@@ -46,6 +46,10 @@ extracted: build/extracted/replica_merged.spice
 build/extracted/replica_merged.spice: build/layout/replica.gds scripts/merge_fingers.py
 	signoff extract signoff/replica.toml replica
 	python3 scripts/merge_fingers.py build/extracted/replica.spice $@
+
+# the whole macro at tt, code 8, from a well at 0 V: delay error, lock cycles, locked well and supply current
+loop: all
+	signoff sim signoff/globodybias.toml loop --corner tt
 
 trim-test:
 	tclsh tests/all.tcl
