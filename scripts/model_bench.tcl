@@ -275,15 +275,20 @@ foreach point [dict get $ramp ramp] {
     looprun::say [format "ramp_at_%.0fc_delay_ns = %.3f" $temp $delay_ns]
 }
 
-# lock time at every code, from a 0 V well at the corner
+# Lock time at every code, from a 0 V well at the corner; the slowest counts over the codes that lock, within
+# 4% of 100 ns, with the well inside 0.05 to 0.40 V, and reads 1000 if none does.
 set slowest 0
+set counted 0
 for {set c 0} {$c < 16} {incr c} {
     set values [run_model $folder code $c vddl $corner_vddl temp $corner_temp cycles 250]
     set cycles_needed [model_figure $values model_lock_cycles]
     set well_mv [model_figure $values model_well_mv]
-    looprun::say [format "model_code_%d: lock %d cycles, well %.1f mV" $c $cycles_needed $well_mv]
-    if {$well_mv >= 50 && $well_mv <= 400} {
+    set error_pct [model_figure $values model_delay_error_pct]
+    looprun::say [format "model_code_%d: lock %d cycles, well %.1f mV, delay error %.2f%%" $c $cycles_needed $well_mv $error_pct]
+    if {$error_pct <= 4 && $well_mv >= 50 && $well_mv <= 400} {
         set slowest [expr {max($slowest, $cycles_needed)}]
+        incr counted
     }
 }
-looprun::say "lock_cycles_over_codes = $slowest"
+looprun::say "codes_locked_in_range = $counted"
+looprun::say "lock_cycles_over_codes = [expr {$counted ? $slowest : 1000}]"

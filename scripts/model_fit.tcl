@@ -271,8 +271,9 @@ proc modelfit::detector_fit {pulses} {
 
 # The pump's low end, from the filter charged from 0 V with FB late by the same time in every cycle: lines
 # "model_ramp_pump cycle C1_mV charge_fC". Returns the share of the charge left at each of the given C1
-# levels (V), against the mean charge of the cycles that start with C1 at 150 mV or more, interpolated
-# between cycles; below the first cycle's C1 the first cycle's share holds.
+# levels (V), against the mean charge of the cycles that start with C1 at 150 mV or more (or of the last two
+# cycles, for a pump too weak to get there), interpolated between cycles; below the first cycle's C1 the
+# first cycle's share holds, and above the last cycle's the last one's.
 proc modelfit::low_end {text levels} {
     set points {}
     foreach line [split $text "\n"] {
@@ -293,15 +294,12 @@ proc modelfit::low_end {text levels} {
         }
     }
     if {[llength $full] < 2} {
-        error "modelfit: the low-end run reached 150 mV in [llength $full] cycles, too few for its full charge"
+        set full [lmap point [lrange $points end-1 end] {lindex $point 1}]
     }
     set full [expr {[tcl::mathop::+ {*}$full] / [llength $full]}]
     set shares {}
     foreach level $levels {
-        if {$level > [lindex $points end 0]} {
-            error "modelfit: the low-end run does not reach C1 at $level V"
-        }
-        set share [expr {[lindex $points 0 1] / $full}]
+        set share [expr {[lindex $points [expr {$level > [lindex $points end 0] ? "end" : 0}] 1] / $full}]
         foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
             lassign $a x0 y0
             lassign $b x1 y1

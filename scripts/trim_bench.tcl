@@ -16,9 +16,10 @@ looprun::say "exact_code = [format %.3f $exact]"
 looprun::say "step_mv = [format %.2f [expr {$step * 1000}]]"
 looprun::say "target_mv = [format %.1f [expr {$target * 1000}]]"
 
-# Lock at the corner from a well at 0 V with the chosen code, long enough for LOCK to rise some ten cycles
-# after it does: about 100 cycles at tt, 113 at ss_cold and 83 at ff_hot.
-set cycles [dict get {tt 116 ss 126 ff 106 sf 116 fs 116} $process]
+# Lock at the corner from a well at 0 V with the chosen code. At ss and ff the run lasts until some ten
+# cycles after LOCK rises (113 and 83 cycles); at tt the loop bench shows LOCK, so 20 quiet cycles after the
+# lock and some margin suffice.
+set cycles [dict get {tt 96 ss 126 ff 106 sf 126 fs 106} $process]
 set options [looprun::options header $corner_header code $code cycles $cycles quiet 20]
 set values [looprun::simulate $folder lock $options]
 foreach {name value} [looprun::figures $values {delay_error_pct well_mv lock_cycles locked run_falls lock_rise_cycles lock_after_lock_cycles lock_falls settled_delay_ns supply_current_ua}] {

@@ -80,17 +80,17 @@ test detector-fit-no-boost {a detector run without its boost cycles fails} -body
     modelfit::detector_fit [lrange [modelfit::pulses [case known_pulses]] 0 end-2]
 } -returnCodes error -match glob -result {*lacks the boost cycles*}
 
-test low-end-short {a run that stays below 150 mV has no full charge} -body {
-    modelfit::low_end [join [lrange [split [case known_low_end] "\n"] 0 6] "\n"] {0.0}
-} -returnCodes error -match glob -result {*too few for its full charge}
+test low-end-short {a run that stays below 150 mV takes its last two cycles as the full charge} -body {
+    rounded [modelfit::low_end [join [lrange [split [case known_low_end] "\n"] 0 6] "\n"] {0.0 0.07}] 2
+} -result {0.34 0.88}
 
 test low-end-garbled {a low-end line with a word for a number fails} -body {
     modelfit::low_end "model_ramp_pump 1 abc 2.0\n" {0.0}
 } -returnCodes error -match glob -result {modelfit: garbled low-end line:*}
 
-test low-end-beyond {a level above the run's highest C1 fails} -body {
-    modelfit::low_end [case known_low_end] {0.25}
-} -returnCodes error -result {modelfit: the low-end run does not reach C1 at 0.25 V}
+test low-end-beyond {a level above the run's highest C1 takes the last cycle's share} -body {
+    rounded [modelfit::low_end [join [lrange [split [case known_low_end] "\n"] 0 5] "\n"] {0.25}] 2
+} -result {1.00}
 
 test parameters-nan {a parameter without a number is not written} -body {
     modelfit::write_parameters [file join [temporaryDirectory] params.svh] title {up_ua nan}

@@ -23,7 +23,7 @@ MODEL_CORNERS = [("tt", ("tt",)), ("ss_cold", ("ss_cold", "ss")), ("ff_hot", ("f
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:red", "ff_hot": "tab:green"}
 
 # settings of the loop bench (benches/loop.sp) and of the ripple bench's first phase at tt
-LOCK = {"code": 8, "cycles": 90, "enable_at": "800n", "first": 5, "quiet": 20}
+LOCK = {"code": 8, "cycles": 110, "enable_at": "800n", "first": 5, "quiet": 20}
 RIPPLE = {"code": 8, "cycles": 27, "enable_at": "0.1n", "first": 1, "quiet": 10, "preset": 0.178,
           "noise_at": 0.41e-6, "noise_logic": 0.050, "noise_analog": 0.020, "window": (3.01e-6, 5.41e-6)}
 DRIVER_WELLS = (0.05, 0.40)

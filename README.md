@@ -17,24 +17,24 @@ You need the `signoff` command, which this project uses as its sign-off, togethe
 
 ## Results
 
-The replica and the level-shifter pair are drawn, DRC- and LVS-clean, and every macro bench runs them extracted (capacitance only, the replica's parallel fingers merged by `make extracted`); every other block is its transistor schematic. Each figure below comes from `signoff sim signoff/globodybias.toml BENCH --corner ...` on the cells of the commit that adds this table, except the CPU figures, which come from `scripts/test` as `.ci/run` runs it. `signoff/pending` lists each row that is not met, with its reason and best figure. The sign-off prints the two stretch rows without failing on them: the 80-cycle lock is met at every corner, and the 2 mV ripple is out of reach (pending item `ripple_stretch`).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its corner, its source and the run that made it. The main rows, from the sign-off run R1 of the datasheet (whole macro with the replica and the level-shifter pair drawn and extracted, every other block as its transistor schematic; the model against that core):
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| Delay error after trim, extracted core | at most 4% | 0.52% at tt (code 8), 0.34% at ss_cold (code 0), 0.76% at ff_hot (code 15) | `trim` |
-| Locked well after trim | 0.05 to 0.40 V | 199.4 mV at tt, 374.3 mV at ss_cold, 57.8 mV at ff_hot | `trim` |
-| Lock from enable, well at 0 V (stretch: 80) | at most 150 cycles | 63 at tt, 71 at ss_cold, 55 at ff_hot | `trim` |
-| Analog supply current, tt | at most 40 uA | 35.0 uA | `loop` |
+| Delay error after trim, extracted core | at most 4% | 0.54% at tt (code 8), 0.42% at ss_cold (code 0), 0.79% at ff_hot (code 15) | `trim` |
+| Locked well after trim | 0.05 to 0.40 V | 199.8 mV at tt, 380.3 mV at ss_cold, 57.7 mV at ff_hot | `trim` |
+| Lock from enable, well at 0 V (stretch: 80) | at most 150 cycles | 63 at tt, 70 at ss_cold, 53 at ff_hot | `trim` |
+| LOCK rises after the lock | at most 150 cycles from EN | 99 at tt (loop), 113 at ss_cold, 83 at ff_hot | `loop`, `trim` |
+| Analog supply current, tt | at most 40 uA | 35.9 uA | `loop` |
 | Well-driver phase margin, well 0.05 and 0.40 V | at least 55 deg | 61.9 deg (ff_hot, 0.40 V) | `well_driver` |
 | Locked well mismatch before trim, sigma of 30 samples | at most 16.67 mV | 7.5 mV | `replica` |
-| Delay error at the zero-charge well, 3 sigma of 30 samples | within 4% | -0.75 to 1.29% | `replica` |
-| Well ripple, 50 mV on VDDL and 20 mV on VDDA (stretch: 2 mV) | at most 4 mV | 4.26 mV at tt, 5.37 mV at ss_cold, 4.86 mV at ff_hot (worse phase, not settled) | `ripple` |
-| Detector and pump offset, well 0.05 and 0.40 V | at most 0.5 ns | 0.48 ns (ss_cold, 0.05 V) | `detector` |
-| CKL high time | 99.5 to 100.5 ns | 100.02 to 100.04 ns | `interface` |
-| Path difference at the zero-charge well | within 0.5 ns | -0.31 to 0.50 ns | `interface` |
-| Kill delay, and its end before the next launch | 30 to 65 ns, at least 5 ns | 33.7 to 62.8 ns, at least 17.7 ns | `interface` |
-| Replica-well follower offset at C2 = 5 mV | within 5 mV | 0.57 to 0.92 mV | `replica_well` |
-| Well-limit trip point on C1 | 385 to 395 mV | 390.6 to 391.6 mV | `well_limit` |
+| Delay error at the zero-charge well, 3 sigma of 30 samples | within 4% | -0.79 to 1.30% | `replica` |
+| Well ripple, 50 mV on VDDL and 20 mV on VDDA (stretch: 2 mV) | at most 4 mV | 4.55 mV at tt, 5.52 mV at ss_cold, 4.66 mV at ff_hot (worse phase, not settled); not met | `ripple` |
+| Model against transistors, locked well | at most 15 mV | see the datasheet's model table | `model` |
+| Logic bench failures, reset unknowns, routing violations | 0 | 0, 0, 0 | `logic`, `reset`, `flow` |
+| Setup and hold slack, slow and fast with a 5% derate | at least 0 | 0.43 ns, 0.197 ns | `flow` |
+
+`signoff/pending` lists each row that is not met, with its reason and best figure. The sign-off prints the two stretch rows without failing on them: the 80-cycle lock is met at every corner, and the 2 mV ripple is out of reach (pending item `ripple_stretch`).
 
 | Drawn cell | Area | DRC, LVS | Configuration |
 |---|---|---|---|
@@ -46,20 +46,19 @@ The replica and the level-shifter pair are drawn, DRC- and LVS-clean, and every 
 
 ## Getting started
 
-Build the control logic's transistor netlist, the drawn cells and the replica's merged extraction, and run the whole macro at typical, code 8, from a well at 0 V (about 13 minutes of one core):
+Build the control logic's transistor netlist, the drawn cells and the replica's merged extraction, and run the whole macro at typical, code 8, from a well at 0 V (about 20 minutes of one core):
 
 ```
-make
-signoff sim signoff/globodybias.toml loop --corner tt
+make loop
 ```
 
-It prints the delay error, the lock cycles, the locked well and the analog supply current. Run every test and the sign-off, as CI does:
+It prints the delay error, the lock cycles, the locked well, when LOCK rises and the analog supply current. Run every test and the sign-off, as CI does:
 
 ```
 scripts/test
 ```
 
-The test script runs the Tcl tests of the trim procedure and of the loop measurements, builds everything, runs `signoff run` on each configuration in `signoff/`, and prints the run time of each bench and `signoff/pending`.
+The test script runs the Tcl tests of the trim procedure, the loop measurements and the model's fit, builds everything, runs `signoff run` on each configuration in `signoff/`, and prints the run time of each bench and `signoff/pending`. `make flow` takes the control logic through the stock OpenROAD flow, and `make plots` redraws the datasheet's plots (it installs matplotlib into a virtual environment under `build/plots`).
 
 ## Layout of the project
 
@@ -70,11 +69,14 @@ The test script runs the Tcl tests of the trim procedure and of the loop measure
 | `benches/` | ngspice testbenches, the shared stimulus and the loop measurement; `replica_delay.sp` characterises the replica by hand and is not in the sign-off |
 | `scripts/layout/` | the Magic scripts that draw the replica and the shifter pair |
 | `scripts/merge_fingers.py` | merges the parallel fingers of the replica's extraction |
+| `model/` | the real-number SystemVerilog model of the loop, and its typical parameters for the logic bench |
 | `scripts/trim.tcl` | the trim procedure |
-| `scripts/trim_bench.tcl`, `scripts/ripple_bench.tcl` | the command benches that run several loops |
+| `scripts/trim_bench.tcl`, `scripts/ripple_bench.tcl`, `scripts/model_bench.tcl` | the command benches that run several loops, and the model's fit and runs |
+| `scripts/flow/` | the control logic through the stock OpenROAD flow, with its constraints and timing script |
+| `scripts/plots/` | the generator of the datasheet's plots in `doc/plots/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tcl tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review and the design notes |
+| `tests/` | Tcl tests, their inputs in `tests/cases/`, planted faults in `tests/faults/`, the logic's bench and reset test in `tests/logic/` |
+| `doc/` | the datasheet, the architecture note, the loop analysis, the design review and the design notes |
 
 ## Ports
 
@@ -88,6 +90,7 @@ The test script runs the Tcl tests of the trim procedure and of the loop measure
 | IBIAS | input | about 0.6 V | 1 uA bias current |
 | VPW | output | 0 to 0.40 V | well drive to the domain's p-well taps |
 | WELL_TEST | output | 0 to 0.40 V | test pad, VPW through a series res_high_po |
+| LOCK | output | VDDA | high after 48 quiet beat cycles, low at once on a long detector pulse or while the loop is not running |
 
 ## Trim
 
@@ -101,6 +104,6 @@ where READINGS holds one `code volts` line a reading. It prints the code at whic
 
 ## Simulation cost
 
-The sign-off in `.ci/run` on a clean clone took 15.6 minutes on 8 cores for the macro's configuration, and 109.2 core-minutes of CPU over the three configurations (17.0 minutes for the whole of `.ci/run`). An earlier run of nearly the same commit on the same machine read 164.4 core-minutes, with every bench slower by about the same factor (the detector's runs took 160 to 170 s against 81 to 97 s), so the machine's load and not the benches made the difference. The trim's three closed-loop locks take about 43 core-minutes, the ripple's six runs about 29, the replica's 30 mismatch samples about 17 and the detector bench, whose 0.1 ns step its offset needs, about 9.
+The last clean-clone CI run before the lock indicator and the model took 15.6 minutes on 8 cores for the macro's configuration and 109.2 core-minutes over the three configurations. The lock indicator added seven flip-flops and their logic to the control, which acts at transistor level in every whole-macro run: a 10-cycle run of the whole macro at tt now takes 91 s of CPU on an idle machine, 9.1 s a beat cycle against about 8 s before. The loop bench runs 110 cycles and the trimmed lock 96, 126 and 106 at tt, ss_cold and ff_hot so that LOCK rises inside them, and the model bench adds about ten forced-well runs of the extracted core at each corner. The full sign-off run R1 of the datasheet, made while other simulations shared the machine, took 58 minutes and 306 core-minutes, and its trim bench took 42 to 45 minutes at each corner; under such load each ngspice run takes about twice its idle CPU.
 
-Every transient deck runs on one thread with `.option klu` and a 0.5 ns maximum step; with 1 ns the detector's latches flipped inside a step in long runs (design review). The whole macro with the extracted core costs about 8 s of CPU for each 200 ns beat cycle at tt. To fit CI, the trim takes its readings at the replica's zero-charge well instead of from closed-loop locks, the ripple runs start from presets that survive the start, and the runs of a bench go in parallel. The test script prints each configuration's run time and CPU and their sum.
+Every transient deck runs on one thread with `.option klu` and a 0.5 ns maximum step; with 1 ns the detector's latches flipped inside a step in long runs (design review). To fit CI, the trim takes its readings at the replica's zero-charge well instead of from closed-loop locks, the ripple runs start from presets that survive the start, and the runs of a bench go in parallel. The test script prints each configuration's run time and CPU and their sum.

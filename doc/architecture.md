@@ -92,7 +92,7 @@ With BCLK stopped low the detector is left cleared after its last cycle and the 
 
 LOCK rises after 48 consecutive quiet beat cycles and falls at once on a long detector pulse. A lock timer beside the detector, built as the boost timer is, holds a small capacitor charged while UP and DN are both low and discharges it through a current-starved device from NBIAS while either is high. Its inverter raises LONG when a pulse has lasted longer than a few nanoseconds, well above the detector's reset pulse and well below the 30 ns kill window. LONG and RUN low both clear the control's quiet count and LOCK asynchronously. The count advances on REF's rising edge, half a cycle after the detector's pulses, so it never races them. The timer draws current only during pulses. At a loop gain of 0.075 a cycle the error falls from a few nanoseconds to 1 ns in about 18 cycles, so the last long pulse comes some ten to twenty cycles before the lock that the loop bench counts, and the count must outlast every quiet stretch of the acquisition's overshoot. The loop bench at tt and the trimmed lock at every corner print when LOCK rises against the lock count.
 
-The count is 48 cycles and not the 32 first planned. LONG rises 3.2 to 6.1 ns into a pulse over the corners (lock timer bench), at a phase error of 2.3 to 4.0 ns, and from the last long pulse the loop took 11 cycles at tt, 5 at ss_cold and 21 at ff_hot to reach the 1 ns lock (loop bench at tt, trimmed lock at ss_cold and ff_hot, each from a 0 V well). With 32 cycles LOCK would have risen only 11 cycles after the lock at ff_hot, and 3 cycles after it with a trip 20% longer. With 48 cycles LOCK rose 37, 43 and 27 cycles after the lock, and no run overshot, so the acquisition had no quiet stretch before its last long pulse. The loop bench therefore runs 110 cycles and the trimmed lock 126. REF clocks nine flip-flops of the control against one on FB, so FB carries the first two clock inverters of eight more as a dummy load.
+The count is 48 cycles and not the 32 first planned. LONG rises 3.2 to 6.1 ns into a pulse over the corners (lock timer bench), at a phase error of 2.3 to 4.0 ns, and from the last long pulse the loop took 11 cycles at tt, 5 at ss_cold and 21 at ff_hot to reach the 1 ns lock (loop bench at tt, trimmed lock at ss_cold and ff_hot, each from a 0 V well). With 32 cycles LOCK would have risen only 11 cycles after the lock at ff_hot, and 3 cycles after it with a trip 20% longer. With 48 cycles LOCK rose 37, 43 and 27 cycles after the lock, and no run overshot, so the acquisition had no quiet stretch before its last long pulse. The loop bench therefore runs 110 cycles, and the trimmed lock 126 at ss_cold and 106 at ff_hot; at tt, where the loop bench shows LOCK, the trimmed lock runs 96 cycles. REF clocks nine flip-flops of the control against one on FB, so FB carries the first two clock inverters of eight more as a dummy load.
 
 ## Model
 
