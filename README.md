@@ -104,6 +104,8 @@ where READINGS holds one `code volts` line a reading. It prints the code at whic
 
 ## Simulation cost
 
-The last clean-clone CI run before the lock indicator and the model took 15.6 minutes on 8 cores for the macro's configuration and 109.2 core-minutes over the three configurations. The lock indicator added seven flip-flops and their logic to the control, which acts at transistor level in every whole-macro run: a 10-cycle run of the whole macro at tt now takes 91 s of CPU on an idle machine, 9.1 s a beat cycle against about 8 s before. The loop bench runs 110 cycles and the trimmed lock 96, 126 and 106 at tt, ss_cold and ff_hot so that LOCK rises inside them, and the model bench adds about ten forced-well runs of the extracted core at each corner. The full sign-off run R1 of the datasheet, made while other simulations shared the machine, took 58 minutes and 306 core-minutes, and its trim bench took 42 to 45 minutes at each corner; under such load each ngspice run takes about twice its idle CPU.
+The clean-clone CI run of the commit that added the datasheet (`.ci/run` with an empty HOME, 8 cores) was green and took 42.5 minutes; the macro's sign-off took 41.6 minutes and 248.3 core-minutes, and the three configurations 250.6 core-minutes, against an aim of 35 minutes and 150 core-minutes. The last such run before the lock indicator and the model took 15.6 minutes and 109.2 core-minutes. In the new run the trim bench took 30 to 35 minutes at each corner, the loop bench 29, each ripple corner about 9, each long-code run about 8 and the model bench about 7 at each corner.
+
+The lock indicator added seven flip-flops and their logic to the control, which acts at transistor level in every whole-macro run, so the control now has more transistors than the rest of the macro. A 10-cycle run of the whole macro at tt takes 91 s of CPU alone on the machine, 9.1 s a beat cycle against about 8 s before, but under the sign-off's parallel runs each cycle took about 17 s. The loop bench now runs 110 cycles and the trimmed lock 96, 126 and 106 at tt, ss_cold and ff_hot so that LOCK rises inside them, and the model bench adds about ten forced-well runs of the extracted core at each corner. The budget is not met, and the item `sign_off_cost` in `signoff/pending` says so.
 
 Every transient deck runs on one thread with `.option klu` and a 0.5 ns maximum step; with 1 ns the detector's latches flipped inside a step in long runs (design review). To fit CI, the trim takes its readings at the replica's zero-charge well instead of from closed-loop locks, the ripple runs start from presets that survive the start, and the runs of a bench go in parallel. The test script prints each configuration's run time and CPU and their sum.
