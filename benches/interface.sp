@@ -19,7 +19,6 @@ globodybias replica, shifters, detector and pump over the well range
 * eight well steps of 60 mV from 0 to 0.42 V
 .param wfirst=0 wstep=0.06 steps=8
 .include replica_steps.inc
-.include limit_open.inc
 
 .control
 .include replica_measure.inc

@@ -15,7 +15,6 @@ globodybias replica, shifters, detector and pump near the typical lock, for mism
 * three well steps of 40 mV about the typical lock at 0.20 V, five sigmas of mismatch each way
 .param code=8 wfirst=0.16 wstep=0.04 steps=3
 .include replica_steps.inc
-.include limit_open.inc
 
 .control
 .include replica_measure.inc

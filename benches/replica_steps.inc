@@ -24,10 +24,11 @@ xtrim1 TRIM1 0 0 VDDA VDDA TRIM1_N sky130_fd_sc_hd__clkinv_1
 xtrim2 TRIM2 0 0 VDDA VDDA TRIM2_N sky130_fd_sc_hd__clkinv_1
 xtrim3 TRIM3 0 0 VDDA VDDA TRIM3_N sky130_fd_sc_hd__clkinv_1
 
-* detector running, pump boost off as after acquisition; the deck adds the limit, open or in place
+* detector running, pump boost off as after acquisition, limit open
 vhigh high_source 0 {vdd}
 rrun high_source RUN 10k
 racquire ACQUIRE 0 10k
+rupok high_source UPOK 10k
 
 * 1 uA bias with a mirror's output resistance
 vbias_supply bias_supply 0 {vdd}

@@ -15,7 +15,7 @@ module detector_pump (
     output logic deliver
 );
 
-    real first_at, ref_at, fb_at, width_ns;
+    real ref_at, fb_at;
     bit  ref_seen, fb_seen;
 
     // share of UP that the limit passes at this C1
@@ -91,7 +91,6 @@ module detector_pump (
 
     // lock timer: LONG once a pulse has lasted its trip time, which differs for UP and DN
     always @(posedge up or posedge dn) begin
-        first_at = $realtime;
         #(up && !dn ? p.long_up_ns : p.long_down_ns);
         if (up || dn)
             long_pulse = 1'b1;

@@ -6,7 +6,7 @@ module model_run;
 
     model_parameters p ();
 
-    logic       bclk = 1'b0;
+    logic       bclk;
     logic       en = 1'b0;
     logic [3:0] code;
     real        vddl, temp;
@@ -24,15 +24,7 @@ module model_run;
     real wells [0:99999];
     bit  lock_was, trace;
 
-    // beat clock, first rise at 10 ns
-    initial begin
-        #10.0;
-        forever begin
-            bclk = 1'b1;
-            #100.0 bclk = 1'b0;
-            #100.0;
-        end
-    end
+    beat_clock clock (.bclk(bclk));
 
     // Read the run's conditions.
     initial begin

@@ -138,8 +138,7 @@ proc looprun::write_deck {folder name options} {
 }
 
 # Write one deck of the replica with its well forced in steps, whose zero-charge well is where the loop
-# locks. Options: header, code, wfirst, wstep, steps, print_steps for each step's figures, and limit for
-# the well limit in place of an open UPOK.
+# locks. Options: header, code, wfirst, wstep, steps, and print_steps for each step's figures.
 proc looprun::write_steps_deck {folder name options} {
     variable root
     set deck [list "* globodybias $name" \
@@ -148,7 +147,6 @@ proc looprun::write_steps_deck {folder name options} {
         ".include \"$root/cells/globodybias.spice\"" \
         ".param code=[dict get $options code] wfirst=[dict get $options wfirst] wstep=[dict get $options wstep] steps=[dict get $options steps]" \
         ".include \"$root/benches/replica_steps.inc\"" \
-        ".include \"$root/benches/[expr {[dict exists $options limit] ? "limit_in_place" : "limit_open"}].inc\"" \
         ".options num_threads=1" \
         ".control" \
         ".include \"$root/benches/replica_measure.inc\""]

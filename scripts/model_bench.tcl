@@ -33,9 +33,6 @@ proc detector_deck {folder header} {
     foreach name {ref fb kill c1 acquire fb_ramp} {
         set points($name) {}
     }
-    set skews {}
-    set levels {}
-    set acquires {}
     set k 0
     foreach cycle $cycles {
         lassign $cycle skew c1 acquiring
@@ -49,9 +46,6 @@ proc detector_deck {folder header} {
         lappend points(c1) "[expr {$start + 2}]n $c1 [expr {$start + 195}]n $c1"
         set level [expr {$acquiring ? $vdd : 0}]
         lappend points(acquire) "[expr {$start + 2}]n $level [expr {$start + 195}]n $level"
-        lappend skews $skew
-        lappend levels $c1
-        lappend acquires $acquiring
         incr k
     }
     set deck [list "* globodybias model detector" \
@@ -78,9 +72,9 @@ proc detector_deck {folder header} {
 }
 
 # Join the detector run's charges and widths to its cycles, as skew, C1 in mV and ACQUIRE before them.
-proc detector_pulses {log cycles} {
+proc detector_pulses {text cycles} {
     set lines {}
-    foreach line [split [looprun::read_file $log] "\n"] {
+    foreach line [split $text "\n"] {
         if {[string match "model_pulse *" $line]} {
             set fields [lrange $line 1 end]
             set k [lindex $fields 0]
@@ -92,6 +86,13 @@ proc detector_pulses {log cycles} {
         }
     }
     return [modelfit::pulses [join $lines "\n"]]
+}
+
+# Expected lock of a code at a temperature and VDDL: the trim's line through its readings at 27 C and 0.55 V,
+# 3 mV higher for each degree colder and 3.5 mV higher for each millivolt of VDDL lower.
+proc expected_lock {code temp vddl} {
+    global target step exact
+    return [expr {$target + $step * ($code - $exact) + 0.003 * (27 - $temp) - 3.5 * ($vddl - 0.55)}]
 }
 
 # Run the model once and return its figures, with the ramp's lines as ramp.
@@ -125,16 +126,14 @@ lassign [trimread::trim $folder $trim_header $process $extra] code exact step ta
 looprun::say "code = $code"
 
 # Force the well in six steps of 40 mV at each grid point, at the corner's VDDA, at a code two away from the
-# trim's, so that the corner's own point of the grid is not the run that the model is compared with. Centre
-# the steps on the expected lock: the trim's readings at 27 C and 0.55 V, 3 mV higher for each degree colder
-# and 3.5 mV higher for each millivolt of VDDL lower.
+# trim's, so that the corner's own point of the grid is not the run that the model is compared with, centred
+# on the expected lock.
 set grid_code [expr {$code <= 13 ? $code + 2 : $code - 2}]
 set grid_runs {}
 foreach temp $grid_temps {
     foreach vddl $grid_vddls {
         set header [looprun::header_at $corner_header [file join $folder grid_${temp}_$vddl.spice] $temp $corner_vdd $vddl]
-        set centre [expr {$target + $step * ($grid_code - $exact) + 0.003 * (27 - $temp) - 3.5 * ($vddl - 0.55)}]
-        set first [format %.3f [expr {min(0.26, max(0.0, $centre - 0.10))}]]
+        set first [format %.3f [expr {min(0.26, max(0.0, [expected_lock $grid_code $temp $vddl] - 0.10))}]]
         lappend grid_runs grid_${temp}_$vddl [dict create header $header code $grid_code wfirst $first wstep 0.04 steps 6 print_steps 1]
     }
 }
@@ -148,8 +147,7 @@ if {$trim_conditions && [dict exists $runs reading$code]} {
     dict set runs reference [dict get $runs reading$code]
     looprun::say "model: the reference is the trim's reading at code $code"
 } else {
-    set centre [expr {$target + $step * ($code - $exact) + 0.003 * (27 - $corner_temp) - 3.5 * ($corner_vddl - 0.55)}]
-    set first [format %.3f [expr {min(0.25, max(0.0, $centre - 0.105))}]]
+    set first [format %.3f [expr {min(0.25, max(0.0, [expected_lock $code $corner_temp $corner_vddl] - 0.105))}]]
     lappend grid_runs reference [dict create header $corner_header code $code wfirst $first wstep 0.03 steps 8]
 }
 set runs [dict merge $runs [looprun::simulate_all $folder $grid_runs]]
@@ -196,19 +194,20 @@ set grid_values [dict get $runs grid_27_[lindex $grid_vddls 0]]
 set ref_path [model_figure $grid_values ref_path_ns]
 lappend values ref_path_ns $ref_path kill_ns [expr {[model_figure $grid_values kill_delay_ns] - $ref_path}]
 lassign [modelfit::pump_fit $all_steps] pump_offset up_ua down_ua
-lassign [modelfit::detector_fit [detector_pulses [file join $folder detector.log] $detector_cycles]] \
+set detector_log [looprun::read_file [file join $folder detector.log]]
+lassign [modelfit::detector_fit [detector_pulses $detector_log $detector_cycles]] \
     reset_ns boost_ua boost_delay_ns
 lappend values up_ua $up_ua down_ua $down_ua offset_ns $pump_offset reset_ns $reset_ns \
     boost_ua $boost_ua boost_delay_ns $boost_delay_ns
 
 # the pump's low end as the loop meets it from 0 V
 set low_levels {0.0 0.02 0.04 0.07 0.1 0.15}
-foreach level $low_levels share [modelfit::low_end [looprun::read_file [file join $folder detector.log]] $low_levels] i {0 1 2 3 4 5} {
+foreach level $low_levels share [modelfit::low_end $detector_log $low_levels] i {0 1 2 3 4 5} {
     lappend values low_well\[$i\] $level low_share\[$i\] $share
 }
 
 # lock timer's trip into a 20 ns UP and DN pulse
-set long_line [lsearch -inline -regexp [split [looprun::read_file [file join $folder detector.log]] "\n"] {^model_long }]
+set long_line [lsearch -inline -regexp [split $detector_log "\n"] {^model_long }]
 if {[llength $long_line] != 3 || ![string is double -strict [lindex $long_line 1]] || ![string is double -strict [lindex $long_line 2]]} {
     error "model: the detector run printed no lock timer trip"
 }

@@ -9,7 +9,7 @@ module logic_bench;
 
     model_parameters p ();
 
-    logic       bclk = 1'b0;
+    logic       bclk;
     logic       en;
     logic [3:0] code = 4'd8;
     real        vddl = 0.55;
@@ -28,15 +28,7 @@ module logic_bench;
     int  cycle = 0;
     real delays [1:MOST_CYCLES];
 
-    // beat clock, first rise at 10 ns
-    initial begin
-        #10.0;
-        forever begin
-            bclk = 1'b1;
-            #100.0 bclk = 1'b0;
-            #100.0;
-        end
-    end
+    beat_clock clock (.bclk(bclk));
 
     // Number the cycles from BCLK's rises and record each launch's delay.
     always @(posedge bclk) begin
