@@ -261,10 +261,10 @@ After the replica was drawn, the trim's fixed 0.20 V target left either the ss d
      - serious
      - None in the trim. The closed loop locks the domain's well at 57.8 mV there, above the forced-well estimate, so the row is met with a small margin that rests on the loop's own offsets (design note on the replica well range).
      - Row ``well_after_trim`` at ff_hot
-   * - Each die's opposite end (ss hot, ff cold) is not shown, and by scaling it lands outside the window
+   * - Trimmed dies miss at their far ends: tt and ss hot, ff cold
      - serious
-     - Not run: the specification's corners pair ss with cold and ff with hot, and the sign-off runs only those. The estimate is recorded here.
-     - None
+     - None; the well's span exceeds the window, out of reach after three attempts (design note on the trimmed dies' far ends)
+     - Trim bench's end rows
    * - One sigma of well mismatch (17 mV at the budget's limit) moves the ss die past code 0 and its cold lock past the limit
      - serious
      - The measured mismatch is smaller (7.5 mV sigma over 30 samples), so about 2 sigma is needed; the margin is stated in the architecture note and the datasheet

@@ -58,6 +58,22 @@ proc looprun::header_at {source target temp vdd vddl} {
     return $target
 }
 
+# Tell whether two lists of temperature, VDDA and VDDL name the same conditions.
+proc looprun::same_conditions {first second} {
+    if {[llength $first] != 3 || [llength $second] != 3} {
+        error "looprun: conditions are a temperature, VDDA and VDDL, not '$first' and '$second'"
+    }
+    foreach a $first b $second {
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            error "looprun: conditions '$first' and '$second' are not all numbers"
+        }
+        if {abs($a - $b) > 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Take every "name = number" line of a log. A name printed twice keeps its last value, and one printed
 # with nothing or no number after it (an undefined vector) reads nan.
 proc looprun::values {text} {

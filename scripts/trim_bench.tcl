@@ -1,4 +1,4 @@
-# Trim bench: two readings at 27 C, then a lock at the corner
+# Trim bench: readings at 27 C, then locks at the corner and its far ends
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here loop_run.tcl]
@@ -16,12 +16,30 @@ looprun::say "exact_code = [format %.3f $exact]"
 looprun::say "step_mv = [format %.2f [expr {$step * 1000}]]"
 looprun::say "target_mv = [format %.1f [expr {$target * 1000}]]"
 
-# Lock at the corner from a well at 0 V with the chosen code. At ss and ff the run lasts until some ten
+# Lock at the corner from a well at 0 V with the chosen code, and at each end of the supply and temperature
+# range that the corner is not at, with the same code. At ss and ff the corner's run lasts until some ten
 # cycles after LOCK rises (113 and 83 cycles); at tt the loop bench shows LOCK, so 20 quiet cycles after the
-# lock and some margin suffice.
+# lock and some margin suffice. A cold end slews furthest from 0 V, so it gets the longer run.
 set cycles [dict get {tt 96 ss 126 ff 106 sf 126 fs 106} $process]
-set options [looprun::options header $corner_header code $code cycles $cycles quiet 20]
-set values [looprun::simulate $folder lock $options]
-foreach {name value} [looprun::figures $values {delay_error_pct well_mv lock_cycles locked run_falls lock_rise_cycles lock_after_lock_cycles lock_falls settled_delay_ns supply_current_ua}] {
+set runs [list lock [looprun::options header $corner_header code $code cycles $cycles quiet 20]]
+set corner_end [list [looprun::environment SIGNOFF_TEMP] [looprun::environment SIGNOFF_VDD] [looprun::environment SIGNOFF_VDDL]]
+foreach {end temp vdd vddl end_cycles} {hot 70 1.98 0.58 96 cold 0 1.62 0.52 116} {
+    if {[looprun::same_conditions $corner_end [list $temp $vdd $vddl]]} {
+        continue
+    }
+    set header [looprun::header_at $corner_header [file join $folder ${end}_header.spice] $temp $vdd $vddl]
+    lappend runs $end [looprun::options header $header code $code cycles $end_cycles quiet 20]
+}
+set results [looprun::simulate_all $folder $runs]
+
+foreach {name value} [looprun::figures [dict get $results lock] {delay_error_pct well_mv lock_cycles locked run_falls lock_rise_cycles lock_after_lock_cycles lock_falls settled_delay_ns supply_current_ua}] {
     looprun::say "$name = $value"
+}
+foreach {end values} $results {
+    if {$end eq "lock"} {
+        continue
+    }
+    foreach {name value} [looprun::figures $values {delay_error_pct settled_delay_ns well_mv lock_cycles locked lock_rise_cycles}] {
+        looprun::say "${end}_$name = $value"
+    }
 }

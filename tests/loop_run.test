@@ -49,6 +49,28 @@ test worst-missing {a run without the figure fails} -body {
     looprun::worst [list a {shift_mv 1}] ripple_mv
 } -returnCodes error -result {looprun: the run printed no ripple_mv}
 
+# conditions of a corner against an end
+test same-conditions {the same conditions match however they are written} -body {
+    looprun::same_conditions {70 1.98 0.58} {70.0 1.980 0.58}
+} -result 1
+
+test same-conditions-differ {conditions that differ in any one field do not match, in either order} -body {
+    set end {0 1.62 0.52}
+    set result {}
+    foreach other {{27 1.62 0.52} {0 1.8 0.52} {0 1.62 0.55}} {
+        lappend result [looprun::same_conditions $end $other] [looprun::same_conditions $other $end]
+    }
+    set result
+} -result {0 0 0 0 0 0}
+
+test same-conditions-garbled {a garbled condition fails} -body {
+    looprun::same_conditions {70 1.98 0.58} {seventy 1.98 0.58}
+} -returnCodes error -result {looprun: conditions '70 1.98 0.58' and 'seventy 1.98 0.58' are not all numbers}
+
+test same-conditions-missing {a missing condition fails} -body {
+    looprun::same_conditions {70 1.98} {70 1.98 0.58}
+} -returnCodes error -result {looprun: conditions are a temperature, VDDA and VDDL, not '70 1.98' and '70 1.98 0.58'}
+
 # header at the trim conditions
 test header-at {the trim header keeps the models and moves temperature and supplies} -setup {
     set source [makeFile ".lib models tt\n.temp 70\n.param vdd=1.98\n.param vddl=0.58\n" corner_header.spice]

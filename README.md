@@ -25,6 +25,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its
 | Locked well after trim | 0.05 to 0.40 V | 199.8 mV at tt, 380.3 mV at ss_cold, 57.7 mV at ff_hot | `trim` |
 | Lock from enable, well at 0 V (stretch: 80) | at most 150 cycles | 63 at tt, 70 at ss_cold, 53 at ff_hot | `trim` |
 | LOCK rises after the lock | at most 150 cycles from EN | 99 at tt (loop), 113 at ss_cold, 83 at ff_hot | `loop`, `trim` |
+| The same three rows with the trimmed code held at the die's far end (run R3 of the datasheet) | as above | not met: tt and ss rest at the well's floor when hot, 15.49% and 30.95% short, and ff at the limit when cold, 5.23% long, none locking; tt cold meets them (0.57%, 382.84 mV, 70 cycles) | `trim` |
 | Analog supply current, tt | at most 40 uA | 35.9 uA | `loop` |
 | Well-driver phase margin, well 0.05 and 0.40 V | at least 55 deg | 61.9 deg (ff_hot, 0.40 V) | `well_driver` |
 | Locked well mismatch before trim, sigma of 30 samples | at most 16.67 mV | 7.5 mV | `replica` |
@@ -34,7 +35,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its
 | Logic bench failures, reset unknowns, routing violations | 0 | 0, 0, 0 | `logic`, `reset`, `flow` |
 | Setup and hold slack, slow and fast with a 5% derate | at least 0 | 0.43 ns, 0.197 ns | `flow` |
 
-`signoff/pending` lists each row that is not met, with its reason and best figure. The sign-off prints the two stretch rows without failing on them: the 80-cycle lock is met at every corner, and the 2 mV ripple is out of reach (pending item `ripple_stretch`).
+`signoff/pending` lists each row that is not met, with its reason and best figure. The sign-off prints the two stretch rows without failing on them: the 80-cycle lock is met at every corner, and the 2 mV ripple is out of reach (pending item `ripple_stretch`). The far-end rows are out of reach with one code trimmed at 27 C (design note on the trimmed dies' far ends).
 
 | Drawn cell | Area | DRC, LVS | Configuration |
 |---|---|---|---|

@@ -22,7 +22,7 @@ The loop closes through the replica-well follower only. Its offset is inside the
 
 The domain's well differs from the replica's by the well driver's offset alone. Its input pair is sized for a 3-sigma offset of at most 3 mV, which is about 1.4 ns of domain delay at tt (K = 470 ns/V). That error is not seen by any row, so the datasheet states it.
 
-The follower needs a unity-gain frequency of at least 300 kHz into PWR's load, several times the loop's crossover (36 to 74 kHz), and it must take PWR to within a few millivolts of C2 near 0 V, where the loop rests at ff_hot. A single stage with an NMOS mirror load held PWR 24 to 28 mV above C2 there, so the follower has a second stage whose NMOS sink works in triode at a few millivolts (design note on the follower's low end). Its lag at the crossover is counted in the loop analysis, and its stability into the decoupling capacitor and the well junctions is shown by a bench at both ends of the well range.
+The follower needs a unity-gain frequency of at least 300 kHz into PWR's load, several times the loop's crossover (36 to 74 kHz), and it must take PWR to within a few millivolts of C2 near 0 V, where the loop rests when a trimmed tt or ss die is hot (well range and the limit, below). A single stage with an NMOS mirror load held PWR 24 to 28 mV above C2 there, so the follower has a second stage whose NMOS sink works in triode at a few millivolts (design note on the follower's low end). Its lag at the crossover is counted in the loop analysis, and its stability into the decoupling capacitor and the well junctions is shown by a bench at both ends of the well range.
 
 The replica's kick (about 0.2 pC a transition in the first cut) lands on PWR's decoupling capacitor. It repeats every cycle, so the loop absorbs its effect on the replica's delay, and the domain filter takes it down about fiftyfold at 5 MHz before the driver.
 
@@ -66,7 +66,7 @@ EN low (through the control) holds C1, C2, PWR and VPW at 0 V, clears the synchr
 
 ## Well range and the limit
 
-Trimmed to 0.20 V at 27 C and 0.55 V, a die must lock within 0.05 to 0.40 V at its supply and temperature ends. At ff, 70 C, 0.58 V the replica is faster than 100 ns even with the well at 0 V in every probe so far (delay ratio 0.95 at best against 1), so the loop rests at its floor there and the rows that need a lock at ff_hot are expected to stay out of reach after three recorded attempts. At ss, 0 C, 0.52 V the lock sits 0.36 to 0.39 V in the probes, close under the 0.40 V end.
+A trimmed die must lock within 0.05 to 0.40 V at both supply and temperature ends of its process, with the one code picked at 27 C and 0.55 V. From its cold, low-supply end to its hot, high-supply end a die needs about 0.35 to 0.47 V more well for the same delay, more than the 0.34 V between 0.05 V and the limit's trip point, and that span belongs to nfet_01v8 itself and to the domain's paths that the replica stands for. The trim's target places each die's code so that the end at its own sign-off corner holds: the ss die locks under the limit when cold and the ff die above 0.05 V when hot, and the tt die locks at 383 mV when cold, about 8 mV under the trip point. At their other ends the tt and ss dies rest at the well's floor, 15% and 31% fast when hot, and the ff die rests at the limit, 5% slow when cold. Those rows are out of reach with one code and a well of 0 to 0.40 V (design note on the trimmed dies' far ends); the trim bench holds each code at both ends and prints them.
 
 The limit compares C1 with a reference that does not follow VDDL, and blocks UP above it. The comparator gates UP continuously, so C1 stops at the trip point within the pulse and does not overshoot it by a pump step. C1 leads C2 and both wells during a ramp, and at rest the domain's well sits at C1's level plus the follower and driver offsets, so the limit holds the domain's well at or below 0.40 V if the reference plus the comparator's, follower's and driver's offsets (systematic and 3-sigma) stays at or below 0.40 V. A legal lock at ss_cold must sit below the reference minus the same offsets. If the replica's cold lock leaves no room between the two, the long-code range row stays open with its figures. The reference is a current-mode bandgap from the kit's PNP, whose output is a resistor ratio times a diode voltage and a PTAT term, so the resistor corners cancel. It is self-biased, so its start-up is shown by a bench.
 

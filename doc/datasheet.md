@@ -54,7 +54,7 @@ At 27 C, VDDL 0.55 V and VDDA 1.8 V, hold EN low for at least four beat cycles, 
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `signoff run signoff/globodybias.toml` on commit c1a3a55 of 2026-12-21 (run R1), except where a row names run R2, `signoff sim signoff/globodybias.toml model --corner ss_cold` after the model bench's count over codes was corrected. "Extracted core" means the whole macro with the replica and the level-shifter pair drawn and extracted (capacitance only) and every other block as its transistor schematic; "schematic" is a block's own bench on schematics; "model" is the real-number model fitted at the corner.
+Every figure below comes from one sign-off run, `signoff run signoff/globodybias.toml` on commit c1a3a55 of 2026-12-21 (run R1), except where a row names run R2, `signoff sim signoff/globodybias.toml model --corner ss_cold` after the model bench's count over codes was corrected, or run R3, `signoff sim signoff/globodybias.toml trim --corner C` at each corner after the trim bench gained its far-end locks. "Extracted core" means the whole macro with the replica and the level-shifter pair drawn and extracted (capacitance only) and every other block as its transistor schematic; "schematic" is a block's own bench on schematics; "model" is the real-number model fitted at the corner.
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot | Source | Run, bench |
 |---|---|---|---|---|---|---|---|
@@ -63,6 +63,12 @@ Every figure below comes from one sign-off run, `signoff run signoff/globodybias
 | Locked well after trim | as above | 0.05 to 0.40 V | 199.8 mV | 380.3 mV | 57.7 mV | extracted core | R1, trim |
 | Lock from enable | as above | at most 150 cycles (stretch 80) | 63 | 70 | 53 | extracted core | R1, trim |
 | LOCK rises | as above, cycles from EN | after the lock | 99 | 113 | 83 | extracted core | R1, trim |
+| Delay error after trim, hot end | trimmed code held at 70 C, VDDA 1.98 V, VDDL 0.58 V | at most 4% | 15.49% short | 30.95% short | the corner | extracted core | R3, trim; not met |
+| Locked well after trim, hot end | as above | 0.05 to 0.40 V | 6.30 mV | 6.82 mV | the corner | extracted core | R3, trim; not met |
+| Lock from enable, hot end | as above | at most 150 cycles | no lock in 96 | no lock in 96 | the corner | extracted core | R3, trim; not met |
+| Delay error after trim, cold end | trimmed code held at 0 C, VDDA 1.62 V, VDDL 0.52 V | at most 4% | 0.57% | the corner | 5.23% long | extracted core | R3, trim; not met at ff |
+| Locked well after trim, cold end | as above | 0.05 to 0.40 V | 382.84 mV | the corner | 388.74 mV, at the limit | extracted core | R3, trim |
+| Lock from enable, cold end | as above | at most 150 cycles | 70 | the corner | no lock in 116 | extracted core | R3, trim; not met at ff |
 | Untrimmed lock | code 8, from a 0 V well | at most 4%, 150 cycles | 0.57%, 62 cycles, LOCK at 99 | | | extracted core | R1, loop |
 | Analog supply current | locked | at most 40 uA | 35.9 uA | 33.5 uA | 38.6 uA | extracted core | R1, loop (tt), trim |
 | Well ripple | 50 mV on VDDL, 20 mV on VDDA, 1 MHz, 5 ns edges | at most 4 mV (stretch 2 mV) | 4.55 mV | 5.52 mV | 4.66 mV | extracted core | R1, ripple; not met |
@@ -152,6 +158,8 @@ The drawn replica with its deep n-well, from its Magic script.
 ## Rows not met
 
 The well ripple row is not met: 4.55 mV at tt, 5.52 mV at ss_cold and 4.66 mV at ff_hot on the worse of the ripple bench's two noise phases, against 4 mV (run R1). On that phase the loop moves the well's mean by -32 to -36 mV (+13 mV at ff_hot) under the square wave and the mean still drifts by about 2 mV across the 2.4 us window, so the figure is not yet settled (design note on the ripple bench's settling). The row stays in `signoff/pending` with its figures; it is not declared out of reach.
+
+A trimmed die fails the rows for the delay error, the locked well and the lock from enable at its far supply and temperature end. At 70 C, VDDA 1.98 V and VDDL 0.58 V the tt die (code 8) and the ss die (code 0) rest with the well at its floor and the delay 15.5% and 31.0% short, and at 0 C, VDDA 1.62 V and VDDL 0.52 V the ff die (code 15) rests with the well held by the limit at 389 mV and the delay 5.2% long; none of them locks (run R3). From its cold, low-supply end to its hot, high-supply end a die needs more change of well than the window between 0.05 V and the limit holds, so these rows are out of reach with one code trimmed at 27 C and a well of 0 to 0.40 V (design note on the trimmed dies' far ends). The tt die meets every row at its cold end, locking at 383 mV, about 8 mV under the limit's trip point. The mixed ends, 0 C with the high supplies and 70 C with the low ones, are not run.
 
 The 2 mV ripple stretch row is out of reach: the 50 mV square wave on VDDL couples about 1.9 mV peak-to-peak into the domain's well through its 2 pF to VDDL against 100 pF, which no well driver removes without a feed-forward of VDDL (architecture note, supply noise).
 
