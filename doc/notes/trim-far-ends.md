@@ -33,6 +33,6 @@ Each attempt changed the replica's stage on the schematic replica, in a folder o
 
 ## Outcome
 
-Out of reach with the structure that the specification names: the span is a property of nfet_01v8 and of the domain that the replica stands for, and a keeper that narrows the replica's span parts it from the domain. Meeting both ends would take a code that changes with temperature and supply, or a well that goes below 0 V, and the specification fixes one code trimmed at 27 C and a well of 0 to 0.40 V. The circuit is unchanged. The failing ends stand in the pending list with the figures above, and each row records the three attempts.
+Out of reach with the structure that the specification names: the span is a property of nfet_01v8 and of the domain that the replica stands for, and a keeper that narrows the replica's span parts it from the domain. Meeting both ends would take a code that changes with temperature and supply, or a well that goes below 0 V, and the specification fixes one code trimmed at 27 C and a well of 0 to 0.40 V. The circuit is unchanged. The failing ends stand in the pending list with the figures above.
 
 The mixed ends (0 C with VDDA 1.98 V and VDDL 0.58 V, 70 C with 1.62 V and 0.52 V) are not run by the trim bench; the single-device probe puts their wells at 0.11 to 0.21 V, inside the window.
