@@ -244,11 +244,6 @@ proc looprun::drain {channel} {
     }
 }
 
-# Write and run one deck.
-proc looprun::simulate {folder name options} {
-    return [lindex [simulate_all $folder [list $name $options]] 1]
-}
-
 # Return the largest of a figure over several runs, or the one of largest magnitude.
 proc looprun::worst {runs name {how largest}} {
     set worst {}
