@@ -12,6 +12,7 @@ globodybias loop at code 8 from a well at 0 V
 
 .control
 run
+let start = 0
 let cycles = 110
 let first = 5
 let quiet_needed = 20

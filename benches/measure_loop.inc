@@ -1,6 +1,7 @@
-* supply levels
-meas tran logic_supply avg v(VDDL) from=0 to=5n
-meas tran analog_supply avg v(VDDA) from=0 to=5n
+* supply levels, once the supplies are up at start
+let supply_to = start + 5n
+meas tran logic_supply avg v(VDDL) from=$&start to=$&supply_to
+meas tran analog_supply avg v(VDDA) from=$&start to=$&supply_to
 let half = logic_supply / 2
 let half_analog = analog_supply / 2
 
@@ -91,8 +92,8 @@ end
 let lock_after_lock_cycles = lock_rise_cycles - lock_cycles
 
 * well and supply over the last 20 cycles
-let from = 10n + (cycles - 20) * 200n
-let to = 10n + cycles * 200n
+let from = start + 10n + (cycles - 20) * 200n
+let to = start + 10n + cycles * 200n
 meas tran well_v avg v(WELL) from=$&from to=$&to
 meas tran pad_v avg v(WELL_TEST) from=$&from to=$&to
 meas tran supply_a avg i(vdda_source) from=$&from to=$&to

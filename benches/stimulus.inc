@@ -31,8 +31,8 @@ rtrim1 trim1_source TRIM1 10k
 rtrim2 trim2_source TRIM2 10k
 rtrim3 trim3_source TRIM3 10k
 
-* 1 uA bias with a mirror's output resistance
-vbias_supply bias_supply 0 {vdd}
+* 1 uA bias with a mirror's output resistance, its supply ramping with VDDA
+vbias_supply bias_supply 0 PWL(0 {vdd * (1 - ramp)} {ramp_time} {vdd})
 ibias bias_supply IBIAS 1u
 rbias bias_supply IBIAS 100meg
 

@@ -37,6 +37,12 @@ xdecouple6 PWR VSS sky130_fd_pr__cap_mim_m3_1 w=28.55 l=28.55
 * well clamp
 xclamp PWR HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds PWR near 2 mV against the 4.7 uA source
 
+* first-stage preset
+* While HOLD is high the clamp leaves the pair almost no input, so after a supply ramp STAGE1 creeps up for
+* tens of us with the sink off. Tie STAGE1 to the mirror's gate instead, the stage's balanced level, so that
+* the sink already holds PWR down when HOLD falls.
+xbalance STAGE1 HOLD MIRROR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, a few fF on STAGE1 when off
+
 * node wire estimates
 ctail_wire TAIL VSS 10f $ wire estimate
 cmirror_wire MIRROR VSS 10f $ wire estimate

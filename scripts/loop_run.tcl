@@ -107,12 +107,15 @@ proc looprun::figures {values names} {
 }
 
 # Write one closed-loop deck. Options: header, code, cycles, enable_at, first, quiet, preset, noise_at,
-# noise_logic, noise_analog, extra.
+# noise_logic, noise_analog, extra, ramp_ns for supplies that ramp from 0 V, and start_ns, which delays the
+# clock and every reading.
 proc looprun::write_deck {folder name options} {
     variable root
     set header [dict get $options header]
     set cycles [dict get $options cycles]
-    set stop [format %.4gn [expr {10 + 200.0 * $cycles + 1}]]
+    set ramp [dict get $options ramp_ns]
+    set start [dict get $options start_ns]
+    set stop [format %.4gn [expr {$start + 10 + 200.0 * $cycles + 1}]]
     set deck [list "* globodybias $name" \
         ".include \"$header\"" \
         ".include \"[environment SIGNOFF_NETLIST]\"" \
@@ -121,6 +124,12 @@ proc looprun::write_deck {folder name options} {
         ".param code=[dict get $options code] enable_at=[dict get $options enable_at]" \
         ".param noise_at=[dict get $options noise_at] noise_logic=[dict get $options noise_logic] noise_analog=[dict get $options noise_analog]" \
         ".option klu" ".options num_threads=1"]
+    if {$ramp > 0} {
+        lappend deck ".param ramp=1 ramp_time=${ramp}n"
+    }
+    if {$start > 0} {
+        lappend deck ".param clock_at=[expr {$start + 10}]n"
+    }
     # A run from a preset filter has EN high from the operating point on, so no clamp acts and the
     # followers and the driver start at their own levels from C1 and C2.
     set preset [dict exists $options preset]
@@ -133,6 +142,7 @@ proc looprun::write_deck {folder name options} {
         ".tran 1n $stop 0 0.5n" \
         ".control" \
         "run" \
+        "let start = ${start}n" \
         "let cycles = $cycles" \
         "let first = [dict get $options first]" \
         "let quiet_needed = [dict get $options quiet]" \
@@ -261,5 +271,5 @@ proc looprun::worst {runs name {how largest}} {
 
 # defaults of a run
 proc looprun::options {args} {
-    return [dict merge {enable_at 800n first 5 quiet 40 noise_at 1 noise_logic 0 noise_analog 0 extra {}} $args]
+    return [dict merge {enable_at 800n first 5 quiet 40 noise_at 1 noise_logic 0 noise_analog 0 ramp_ns 0 start_ns 0 extra {}} $args]
 }

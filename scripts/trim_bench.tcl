@@ -30,13 +30,29 @@ foreach {end temp vdd vddl end_cycles} {hot 70 1.98 0.58 96 cold 0 1.62 0.52 116
     set header [looprun::header_at $corner_header [file join $folder ${end}_header.spice] $temp $vdd $vddl]
     lappend runs $end [looprun::options header $header code $code cycles $end_cycles quiet 20]
 }
+
+# Start from the supplies as well: they ramp from 0 V in 1 us with EN low, the clock starts 2.2 us after
+# them and EN four cycles later. Take the replica's well and the domain's well in the first microseconds.
+set startup_peaks {
+    "meas tran replica_well_peak max v(xdut.pwr) from=4010n to=5010n"
+    "meas tran domain_well_peak max v(WELL) from=4010n to=9010n"
+    "let replica_well_peak_mv = 1000 * replica_well_peak"
+    "let domain_well_peak_mv = 1000 * domain_well_peak"
+    "echo \"replica_well_peak_mv = $&replica_well_peak_mv\""
+    "echo \"domain_well_peak_mv = $&domain_well_peak_mv\""
+}
+lappend runs startup [looprun::options header $corner_header code $code cycles $cycles quiet 20 \
+    ramp_ns 1000 start_ns 3200 enable_at 4010n extra $startup_peaks]
 set results [looprun::simulate_all $folder $runs]
 
 foreach {name value} [looprun::figures [dict get $results lock] {delay_error_pct well_mv lock_cycles locked run_falls lock_rise_cycles lock_after_lock_cycles lock_falls settled_delay_ns supply_current_ua}] {
     looprun::say "$name = $value"
 }
+foreach {name value} [looprun::figures [dict get $results startup] {delay_error_pct lock_cycles locked run_falls replica_well_peak_mv domain_well_peak_mv}] {
+    looprun::say "startup_$name = $value"
+}
 foreach {end values} $results {
-    if {$end eq "lock"} {
+    if {$end in {lock startup}} {
         continue
     }
     foreach {name value} [looprun::figures $values {delay_error_pct settled_delay_ns well_mv lock_cycles locked lock_rise_cycles}] {

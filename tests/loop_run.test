@@ -87,4 +87,25 @@ test header-missing {a header without the logic supply fails} -setup {
     looprun::header_at $source $target 27 1.8 0.55
 } -returnCodes error -match glob -result {looprun: the header * sets no vddl}
 
+# closed-loop decks, plain and from a supply ramp
+proc deck_lines {name options} {
+    set ::env(SIGNOFF_NETLIST) [file join [temporaryDirectory] netlist.spice]
+    set path [looprun::write_deck [temporaryDirectory] $name [looprun::options header corner.spice code 8 cycles 96 {*}$options]]
+    set picked {}
+    foreach line [split [looprun::read_file $path] "\n"] {
+        if {[regexp {^(\.param (ramp|clock_at)|\.tran |let start)} $line]} {
+            lappend picked $line
+        }
+    }
+    return $picked
+}
+
+test deck-plain {a plain run neither ramps the supplies nor delays the clock} -body {
+    deck_lines plain {}
+} -result {{.tran 1n 1.921e+04n 0 0.5n} {let start = 0n}}
+
+test deck-ramp {a run from a supply ramp delays the clock, the readings and the stop} -body {
+    deck_lines ramped {ramp_ns 1000 start_ns 3200 enable_at 4010n}
+} -result {{.param ramp=1 ramp_time=1000n} {.param clock_at=3210n} {.tran 1n 2.241e+04n 0 0.5n} {let start = 3200n}}
+
 cleanupTests

@@ -38,6 +38,7 @@ proc known_deck {name delays {mux_node MUX} {run_wave {PWL(0 0 900n 0 902n 1.8)}
         ".tran 1n ${stop}n" \
         ".control" \
         "run" \
+        "let start = 0" \
         "let cycles = $cycles" \
         "let first = 5" \
         "let quiet_needed = 40" \

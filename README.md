@@ -17,15 +17,16 @@ You need the `signoff` command, which this project uses as its sign-off, togethe
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its corner, its source and the run that made it. The main rows, from the sign-off run R1 of the datasheet (whole macro with the replica and the level-shifter pair drawn and extracted, every other block as its transistor schematic; the model against that core):
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its corner, its source and the run that made it. The main rows, from the datasheet's sign-off run R1 and, for the trim bench, its run R4 (whole macro with the replica and the level-shifter pair drawn and extracted, every other block as its transistor schematic; the model against that core):
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| Delay error after trim, extracted core | at most 4% | 0.54% at tt (code 8), 0.42% at ss_cold (code 0), 0.79% at ff_hot (code 15) | `trim` |
-| Locked well after trim | 0.05 to 0.40 V | 199.8 mV at tt, 380.3 mV at ss_cold, 57.7 mV at ff_hot | `trim` |
-| Lock from enable, well at 0 V (stretch: 80) | at most 150 cycles | 63 at tt, 70 at ss_cold, 53 at ff_hot | `trim` |
-| LOCK rises after the lock | at most 150 cycles from EN | 99 at tt (loop), 113 at ss_cold, 83 at ff_hot | `loop`, `trim` |
-| The same three rows with the trimmed code held at the die's far end (run R3 of the datasheet) | as above | not met: tt and ss rest at the well's floor when hot, 15.49% and 30.95% short, and ff at the limit when cold, 5.23% long, none locking; tt cold meets them (0.57%, 382.84 mV, 70 cycles) | `trim` |
+| Delay error after trim, extracted core | at most 4% | 0.71% at tt (code 8), 0.42% at ss_cold (code 0), 0.82% at ff_hot (code 15) | `trim` |
+| Locked well after trim | 0.05 to 0.40 V | 198.1 mV at tt, 380.3 mV at ss_cold, 57.5 mV at ff_hot | `trim` |
+| Lock from enable, well at 0 V (stretch: 80) | at most 150 cycles | 61 at tt, 70 at ss_cold, 60 at ff_hot | `trim` |
+| Lock from power-up, supplies from 0 V in 1 us and EN four cycles after BCLK starts | at most 150 cycles | 62 at tt, 65 at ss_cold, 61 at ff_hot | `trim` |
+| LOCK rises after the lock | at most 150 cycles from EN | 99 at tt (loop), 113 at ss_cold, 88 at ff_hot | `loop`, `trim` |
+| The same three rows with the trimmed code held at the die's far end | as above | not met: tt and ss rest at the well's floor when hot, 15.49% and 30.96% short, and ff at the limit when cold, 5.20% long, none locking; tt cold meets them (0.57%, 382.83 mV, 70 cycles) | `trim` |
 | Analog supply current, tt | at most 40 uA | 35.9 uA | `loop` |
 | Well-driver phase margin, well 0.05 and 0.40 V | at least 55 deg | 61.9 deg (ff_hot, 0.40 V) | `well_driver` |
 | Locked well mismatch before trim, sigma of 30 samples | at most 16.67 mV | 7.5 mV | `replica` |

@@ -62,7 +62,7 @@ The boost (a second current on detector pulses longer than about 14 ns) acts dur
 
 ## Enable, clamps and run
 
-EN low (through the control) holds C1, C2, PWR and VPW at 0 V, clears the synchroniser and sets the acquisition flag (boost enabled), asynchronously. EN must be low while the supplies come up, because the control has no power-on reset of its own. The clamps release when EN rises; RUN, which releases the detector, follows two REF edges later. Between the two the pump is idle, so C1 and C2 hold their charge. A bench that presets the filter starts with EN already high at its operating point, because with EN rising at the start the first nanosecond of HOLD let the strong VPW and PWR clamps pull both wells down by about 55 mV, which the followers restored only within 2 to 3 us.
+EN low (through the control) holds C1, C2, PWR and VPW at 0 V, clears the synchroniser and sets the acquisition flag (boost enabled), asynchronously. EN must be low while the supplies come up, because the control has no power-on reset of its own. The clamps release when EN rises; RUN, which releases the detector, follows two REF edges later. Between the two the pump is idle, so C1 and C2 hold their charge. While HOLD is high a switch ties the replica-well follower's first-stage output to its mirror's gate, the stage's balanced level, because the clamped inputs alone leave that node creeping up for tens of microseconds after power-up with the sink off. The sink then holds PWR down from the moment the clamp releases, however soon after the supply ramp EN rises. The well driver has no such preset, so an EN within tens of microseconds of power-up lifts the domain's well to about 0.3 V for a few microseconds (datasheet, start-up). A bench that presets the filter starts with EN already high at its operating point, because with EN rising at the start the first nanosecond of HOLD let the strong VPW and PWR clamps pull both wells down by about 55 mV, which the followers restored only within 2 to 3 us.
 
 ## Well range and the limit
 

@@ -48,29 +48,36 @@ LOCK rises after 48 consecutive beat cycles in which neither detector pulse last
 
 The well limit blocks UP while C1 is above its bandgap reference (390 mV), so a wrong code or a fault cannot forward-bias the domain much beyond 0.40 V.
 
+## Start-up
+
+Hold EN low while VDDA, VDDL and the bias current come up, start BCLK, and raise EN after at least four beat cycles of the running clock. While HOLD is high the replica-well follower's first stage is held at its balanced level, so its sink already holds the replica's well down when EN rises, however soon after the ramp. With the supplies ramping from 0 V in 1 us, BCLK starting 2.2 us after them and EN four cycles later, the trimmed die locks in 62 cycles at tt, 65 at ss_cold and 61 at ff_hot, and the replica's well rises by at most 18 mV in the first microsecond after EN (run R4). In hand runs at each corner with BCLK starting as the ramp ends and EN 0.8 us after it, ACQUIRE stayed high through the start, the replica's well rose by at most 46 mV at tt, 104 mV at ss_cold and 22 mV at ff_hot in the first microsecond after EN, and C1 climbed toward the lock.
+
+The well driver has no such preset, and its first stage settles over more than 40 us after the ramp. If EN rises before then, the driver's output source lifts the domain's well for a few microseconds before the driver follows the replica's well again. In run R4 the domain's well reached 327 mV at tt, 366 mV at ss_cold and 283 mV at ff_hot within 5 us of EN. In hand runs of the same start with EN later it reached 256 mV at tt and 292 mV at ss_cold with EN 20 us after the ramp, and 266 mV at ss_cold with EN 40 us after it. It stays below 0.40 V, and the loop, which closes through the replica's well, does not see it. An EN that rises long after power-up, once both followers have settled, leaves the domain's well at 0 V until the replica's well moves.
+
 ## Trim procedure
 
 At 27 C, VDDL 0.55 V and VDDA 1.8 V, hold EN low for at least four beat cycles, set TRIM, raise EN and read WELL_TEST once the loop has locked (LOCK high). Read code 8 first. If it reads below 0.20 V read code 12, otherwise code 4, and if a reading is clipped at either end of the readable window read codes 12 and 15 or 0 and 4; `tclsh scripts/trim.tcl plan 8 VOLTS` prints the codes to read. Then `tclsh scripts/trim.tcl choose READINGS`, with one `code volts` line a reading, prints the code at which the line through the readings reaches the die's target, rounded and clamped to 0 to 15. The target is 0.20 V + 10 x (step - 17.2 mV), within 0.17 to 0.25 V, where the step is the readings' rise per code, so a slow die, which needs the most well when cold, is aimed lower. The procedure fails with a message on a missing or garbled reading, two readings at one code, readings that do not rise 10 to 30 mV a code, a reading within 20 mV of 0 V or of the limit, and an unrounded code more than two codes outside 0 to 15.
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `signoff run signoff/globodybias.toml` on commit c1a3a55 of 2026-12-21 (run R1), except where a row names run R2, `signoff sim signoff/globodybias.toml model --corner ss_cold` after the model bench's count over codes was corrected, or run R3, `signoff sim signoff/globodybias.toml trim --corner C` at each corner after the trim bench gained its far-end locks. "Extracted core" means the whole macro with the replica and the level-shifter pair drawn and extracted (capacitance only) and every other block as its transistor schematic; "schematic" is a block's own bench on schematics; "model" is the real-number model fitted at the corner.
+Every figure below comes from one sign-off run, `signoff run signoff/globodybias.toml` on commit c1a3a55 of 2026-12-21 (run R1), except where a row names run R2, `signoff sim signoff/globodybias.toml model --corner ss_cold` after the model bench's count over codes was corrected, or run R4, `signoff sim signoff/globodybias.toml trim --corner C` at each corner after the replica-well follower's first stage gained its preset for HOLD. "Extracted core" means the whole macro with the replica and the level-shifter pair drawn and extracted (capacitance only) and every other block as its transistor schematic; "schematic" is a block's own bench on schematics; "model" is the real-number model fitted at the corner.
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot | Source | Run, bench |
 |---|---|---|---|---|---|---|---|
-| Trim code | trim at 27 C, 0.55 V, VDDA 1.8 V | | 8 | 0 | 15 | extracted core | R1, trim |
-| Delay error after trim | trimmed code, lock from a 0 V well | at most 4% | 0.54% | 0.42% | 0.79% | extracted core | R1, trim |
-| Locked well after trim | as above | 0.05 to 0.40 V | 199.8 mV | 380.3 mV | 57.7 mV | extracted core | R1, trim |
-| Lock from enable | as above | at most 150 cycles (stretch 80) | 63 | 70 | 53 | extracted core | R1, trim |
-| LOCK rises | as above, cycles from EN | after the lock | 99 | 113 | 83 | extracted core | R1, trim |
-| Delay error after trim, hot end | trimmed code held at 70 C, VDDA 1.98 V, VDDL 0.58 V | at most 4% | 15.49% short | 30.95% short | the corner | extracted core | R3, trim; not met |
-| Locked well after trim, hot end | as above | 0.05 to 0.40 V | 6.30 mV | 6.82 mV | the corner | extracted core | R3, trim; not met |
-| Lock from enable, hot end | as above | at most 150 cycles | no lock in 96 | no lock in 96 | the corner | extracted core | R3, trim; not met |
-| Delay error after trim, cold end | trimmed code held at 0 C, VDDA 1.62 V, VDDL 0.52 V | at most 4% | 0.57% | the corner | 5.23% long | extracted core | R3, trim; not met at ff |
-| Locked well after trim, cold end | as above | 0.05 to 0.40 V | 382.84 mV | the corner | 388.74 mV, at the limit | extracted core | R3, trim |
-| Lock from enable, cold end | as above | at most 150 cycles | 70 | the corner | no lock in 116 | extracted core | R3, trim; not met at ff |
+| Trim code | trim at 27 C, 0.55 V, VDDA 1.8 V | | 8 | 0 | 15 | extracted core | R4, trim |
+| Delay error after trim | trimmed code, lock from a 0 V well | at most 4% | 0.71% | 0.42% | 0.82% | extracted core | R4, trim |
+| Locked well after trim | as above | 0.05 to 0.40 V | 198.1 mV | 380.3 mV | 57.5 mV | extracted core | R4, trim |
+| Lock from enable | as above | at most 150 cycles (stretch 80) | 61 | 70 | 60 | extracted core | R4, trim |
+| LOCK rises | as above, cycles from EN | after the lock | 99 at code 8 | 113 | 88 | extracted core | R1, loop (tt); R4, trim |
+| Delay error after trim, hot end | trimmed code held at 70 C, VDDA 1.98 V, VDDL 0.58 V | at most 4% | 15.49% short | 30.96% short | the corner | extracted core | R4, trim; not met |
+| Locked well after trim, hot end | as above | 0.05 to 0.40 V | 6.90 mV | 7.62 mV | the corner | extracted core | R4, trim; not met |
+| Lock from enable, hot end | as above | at most 150 cycles | no lock in 96 | no lock in 96 | the corner | extracted core | R4, trim; not met |
+| Delay error after trim, cold end | trimmed code held at 0 C, VDDA 1.62 V, VDDL 0.52 V | at most 4% | 0.57% | the corner | 5.20% long | extracted core | R4, trim; not met at ff |
+| Locked well after trim, cold end | as above | 0.05 to 0.40 V | 382.83 mV | the corner | 388.79 mV, at the limit | extracted core | R4, trim |
+| Lock from enable, cold end | as above | at most 150 cycles | 70 | the corner | no lock in 116 | extracted core | R4, trim; not met at ff |
+| Lock from power-up | supplies from 0 V in 1 us, EN four cycles after BCLK starts | at most 150 cycles | 62 | 65 | 61 | extracted core | R4, trim |
 | Untrimmed lock | code 8, from a 0 V well | at most 4%, 150 cycles | 0.57%, 62 cycles, LOCK at 99 | | | extracted core | R1, loop |
-| Analog supply current | locked | at most 40 uA | 35.9 uA | 33.5 uA | 38.6 uA | extracted core | R1, loop (tt), trim |
+| Analog supply current | locked | at most 40 uA | 35.9 uA | 33.5 uA | 38.5 uA | extracted core | R1, loop (tt); R4, trim |
 | Well ripple | 50 mV on VDDL, 20 mV on VDDA, 1 MHz, 5 ns edges | at most 4 mV (stretch 2 mV) | 4.55 mV | 5.52 mV | 4.66 mV | extracted core | R1, ripple; not met |
 | Well shift under that noise | mean of the well | | -32.1 mV | -36.0 mV | +13.0 mV | extracted core | R1, ripple |
 | Well mismatch before trim | sigma of 30 samples | at most 16.67 mV | 7.50 mV | | | extracted replica | R1, replica |
@@ -109,7 +116,7 @@ Along the model's 0 to 70 C ramp the locked well falls by about 2.8 mV a degree 
 The transistors' figure is the zero-charge well at the corner's conditions and the transistor trim's code, carried to the domain's well by the driver's operating point, a run that is not used in the fit. The trim bench's closed-loop locks on the extracted core land 1.9 to 3.0 mV below these zero-charge wells in run R1 (199.8 against 202.8 mV at tt, 380.3 against 382.2 mV at ss_cold, 57.7 against 59.8 mV at ff_hot). Neither the reference nor the model has the limit's soft knee, which already trims UP from about 35 mV below the trip point in a hand run of the forced-well deck at ss_cold with the limit in place (design review, lock indicator and model), since the model takes the limit as a sharp gate.
 
 The model's limits, as measured against the transistors:
-- Its lock from 0 V takes 45 cycles at tt against 63 in the trim bench, 56 against 70 at ss_cold and 59 against 53 at ff_hot. It leaves out the replica-well follower's slow start with C2 within about 20 mV of ground, where the transistor follower lags C2 by up to 25 mV in a hand run of the acquisition at tt.
+- Its lock from 0 V takes 45 cycles at tt against 61 in the trim bench (run R4), 56 against 70 at ss_cold and 59 against 60 at ff_hot. It leaves out the replica-well follower's slow start with C2 within about 20 mV of ground, where the transistor follower lags C2 by up to 25 mV in a hand run of the acquisition at tt.
 - Its trim reads its code-8 and code-4 wells 4 and 7 mV low at ss_cold, so it picks code 1 where the transistor trim picks code 0. The readings come from the grid at the corner's VDDA of 1.62 V, not at the trim's 1.8 V.
 - The follower's and driver's bandwidths and slew, C1, R and C2 are design values (replica_well and well_driver benches, loop filter cell), not fitted at the corner; they move the lock's timing, not the locked well.
 
@@ -159,7 +166,7 @@ The drawn replica with its deep n-well, from its Magic script.
 
 The well ripple row is not met: 4.55 mV at tt, 5.52 mV at ss_cold and 4.66 mV at ff_hot on the worse of the ripple bench's two noise phases, against 4 mV (run R1). On that phase the loop moves the well's mean by -32 to -36 mV (+13 mV at ff_hot) under the square wave and the mean still drifts by about 2 mV across the 2.4 us window, so the figure is not yet settled (design note on the ripple bench's settling). The row stays in `signoff/pending` with its figures; it is not declared out of reach.
 
-A trimmed die fails the rows for the delay error, the locked well and the lock from enable at its far supply and temperature end. At 70 C, VDDA 1.98 V and VDDL 0.58 V the tt die (code 8) and the ss die (code 0) rest with the well at its floor and the delay 15.5% and 31.0% short, and at 0 C, VDDA 1.62 V and VDDL 0.52 V the ff die (code 15) rests with the well held by the limit at 389 mV and the delay 5.2% long; none of them locks (run R3). From its cold, low-supply end to its hot, high-supply end a die needs more change of well than the window between 0.05 V and the limit holds, so these rows are out of reach with one code trimmed at 27 C and a well of 0 to 0.40 V (design note on the trimmed dies' far ends). The tt die meets every row at its cold end, locking at 383 mV, about 8 mV under the limit's trip point. The mixed ends, 0 C with the high supplies and 70 C with the low ones, are not run.
+A trimmed die fails the rows for the delay error, the locked well and the lock from enable at its far supply and temperature end. At 70 C, VDDA 1.98 V and VDDL 0.58 V the tt die (code 8) and the ss die (code 0) rest with the well at its floor and the delay 15.5% and 31.0% short, and at 0 C, VDDA 1.62 V and VDDL 0.52 V the ff die (code 15) rests with the well held by the limit at 389 mV and the delay 5.2% long; none of them locks (run R4). From its cold, low-supply end to its hot, high-supply end a die needs more change of well than the window between 0.05 V and the limit holds, so these rows are out of reach with one code trimmed at 27 C and a well of 0 to 0.40 V (design note on the trimmed dies' far ends). The tt die meets every row at its cold end, locking at 383 mV, about 8 mV under the limit's trip point. The mixed ends, 0 C with the high supplies and 70 C with the low ones, are not run.
 
 The 2 mV ripple stretch row is out of reach: the 50 mV square wave on VDDL couples about 1.9 mV peak-to-peak into the domain's well through its 2 pF to VDDL against 100 pF, which no well driver removes without a feed-forward of VDDL (architecture note, supply noise).
 
