@@ -330,36 +330,6 @@ Findings while closing the corners
      - STAGE1 tied to the mirror's gate while HOLD is high
      - Row ``lock_from_power_up``
 
-Review of the follower's preset for HOLD
-----------------------------------------
-
-The switch that ties the replica-well follower's first-stage output to its mirror's gate while HOLD is high was reviewed after it was built, by a reviewer given only the specification and the note of the change, who worked the cases by hand and ran no simulation.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 8 32 30
-
-   * - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Test or run
-   * - EN high before the bias current is up, or through the supply ramp, leaves HOLD low, so the preset never acts and PWR can slew to about 0.3 V before RUN
-     - high
-     - None built. EN must be low while the supplies and the bias come up (datasheet, pins and start-up)
-     - Not run; the power-up bench holds EN low
-   * - EN soon after the ramp at ss, 0 C: the tied node needs about 1.6 us from the tail's start to reach the preset
-     - medium
-     - None needed. With EN 0.8 us after the ramp, ACQUIRE stayed high at every corner and PWR rose at most 104 mV (ss_cold)
-     - Hand runs at each corner (design note on enable soon after a fast supply ramp)
-   * - The well driver's first stage creeps the same way, so an early EN lifts the domain's well to 283 to 366 mV
-     - low
-     - None in this change; stated in the datasheet's start-up section
-     - Trim bench's start-up run (``domain_well_peak_mv``), pending item ``startup_domain_well``
-   * - EN low for a single cycle leaves the preset short of its level, so the sink is weak when HOLD falls
-     - low
-     - None; the datasheet asks for EN low for at least four cycles
-     - Not run
-
 Review of the lock indicator and the model bench
 ------------------------------------------------
 

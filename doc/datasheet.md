@@ -60,24 +60,23 @@ At 27 C, VDDL 0.55 V and VDDA 1.8 V, hold EN low for at least four beat cycles, 
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `signoff run signoff/globodybias.toml` on commit c1a3a55 of 2026-12-21 (run R1), except where a row names run R2, `signoff sim signoff/globodybias.toml model --corner ss_cold` after the model bench's count over codes was corrected, or run R4, `signoff sim signoff/globodybias.toml trim --corner C` at each corner after the replica-well follower's first stage gained its preset for HOLD. "Extracted core" means the whole macro with the replica and the level-shifter pair drawn and extracted (capacitance only) and every other block as its transistor schematic; "schematic" is a block's own bench on schematics; "model" is the real-number model fitted at the corner.
+Every figure below comes from one sign-off run, `signoff run signoff/globodybias.toml` on commit c1a3a55 of 2026-12-21 (run R1), except where a row names run R2, `signoff sim signoff/globodybias.toml model --corner ss_cold` after the model bench's count over codes was corrected, or run R4, `signoff sim signoff/globodybias.toml trim --corner C` at each corner after the replica-well follower's first stage gained its preset for HOLD and the trim bench's lock at the corner began from a supply ramp. "Extracted core" means the whole macro with the replica and the level-shifter pair drawn and extracted (capacitance only) and every other block as its transistor schematic; "schematic" is a block's own bench on schematics; "model" is the real-number model fitted at the corner.
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot | Source | Run, bench |
 |---|---|---|---|---|---|---|---|
 | Trim code | trim at 27 C, 0.55 V, VDDA 1.8 V | | 8 | 0 | 15 | extracted core | R4, trim |
-| Delay error after trim | trimmed code, lock from a 0 V well | at most 4% | 0.71% | 0.42% | 0.82% | extracted core | R4, trim |
-| Locked well after trim | as above | 0.05 to 0.40 V | 198.1 mV | 380.3 mV | 57.5 mV | extracted core | R4, trim |
-| Lock from enable | as above | at most 150 cycles (stretch 80) | 61 | 70 | 60 | extracted core | R4, trim |
-| LOCK rises | as above, cycles from EN | after the lock | 99 at code 8 | 113 | 88 | extracted core | R1, loop (tt); R4, trim |
+| Delay error after trim | trimmed code, lock from a 0 V well, supplies from 0 V in 1 us, EN four cycles after BCLK starts | at most 4% | 0.74% | 0.42% | 0.90% | extracted core | R4, trim |
+| Locked well after trim | as above | 0.05 to 0.40 V | 197.8 mV | 380.6 mV | 57.2 mV | extracted core | R4, trim |
+| Lock from enable | as above | at most 150 cycles (stretch 80) | 62 | 65 | 61 | extracted core | R4, trim |
+| LOCK rises | as above, cycles from EN | after the lock | 99 at code 8 | 108 | 92 | extracted core | R1, loop (tt); R4, trim |
 | Delay error after trim, hot end | trimmed code held at 70 C, VDDA 1.98 V, VDDL 0.58 V | at most 4% | 15.49% short | 30.96% short | the corner | extracted core | R4, trim; not met |
 | Locked well after trim, hot end | as above | 0.05 to 0.40 V | 6.90 mV | 7.62 mV | the corner | extracted core | R4, trim; not met |
 | Lock from enable, hot end | as above | at most 150 cycles | no lock in 96 | no lock in 96 | the corner | extracted core | R4, trim; not met |
 | Delay error after trim, cold end | trimmed code held at 0 C, VDDA 1.62 V, VDDL 0.52 V | at most 4% | 0.57% | the corner | 5.20% long | extracted core | R4, trim; not met at ff |
 | Locked well after trim, cold end | as above | 0.05 to 0.40 V | 382.83 mV | the corner | 388.79 mV, at the limit | extracted core | R4, trim |
 | Lock from enable, cold end | as above | at most 150 cycles | 70 | the corner | no lock in 116 | extracted core | R4, trim; not met at ff |
-| Lock from power-up | supplies from 0 V in 1 us, EN four cycles after BCLK starts | at most 150 cycles | 62 | 65 | 61 | extracted core | R4, trim |
 | Untrimmed lock | code 8, from a 0 V well | at most 4%, 150 cycles | 0.57%, 62 cycles, LOCK at 99 | | | extracted core | R1, loop |
-| Analog supply current | locked | at most 40 uA | 35.9 uA | 33.5 uA | 38.5 uA | extracted core | R1, loop (tt); R4, trim |
+| Analog supply current | locked | at most 40 uA | 35.9 uA | 33.5 uA | 38.8 uA | extracted core | R1, loop (tt); R4, trim |
 | Well ripple | 50 mV on VDDL, 20 mV on VDDA, 1 MHz, 5 ns edges | at most 4 mV (stretch 2 mV) | 4.55 mV | 5.52 mV | 4.66 mV | extracted core | R1, ripple; not met |
 | Well shift under that noise | mean of the well | | -32.1 mV | -36.0 mV | +13.0 mV | extracted core | R1, ripple |
 | Well mismatch before trim | sigma of 30 samples | at most 16.67 mV | 7.50 mV | | | extracted replica | R1, replica |
@@ -116,7 +115,7 @@ Along the model's 0 to 70 C ramp the locked well falls by about 2.8 mV a degree 
 The transistors' figure is the zero-charge well at the corner's conditions and the transistor trim's code, carried to the domain's well by the driver's operating point, a run that is not used in the fit. The trim bench's closed-loop locks on the extracted core land 1.9 to 3.0 mV below these zero-charge wells in run R1 (199.8 against 202.8 mV at tt, 380.3 against 382.2 mV at ss_cold, 57.7 against 59.8 mV at ff_hot). Neither the reference nor the model has the limit's soft knee, which already trims UP from about 35 mV below the trip point in a hand run of the forced-well deck at ss_cold with the limit in place (design review, lock indicator and model), since the model takes the limit as a sharp gate.
 
 The model's limits, as measured against the transistors:
-- Its lock from 0 V takes 45 cycles at tt against 61 in the trim bench (run R4), 56 against 70 at ss_cold and 59 against 60 at ff_hot. It leaves out the replica-well follower's slow start with C2 within about 20 mV of ground, where the transistor follower lags C2 by up to 25 mV in a hand run of the acquisition at tt.
+- Its lock from 0 V takes 45 cycles at tt against 62 in the trim bench (run R4), 56 against 65 at ss_cold and 59 against 61 at ff_hot. It leaves out the replica-well follower's slow start with C2 within about 20 mV of ground, where the transistor follower lags C2 by up to 25 mV in a hand run of the acquisition at tt.
 - Its trim reads its code-8 and code-4 wells 4 and 7 mV low at ss_cold, so it picks code 1 where the transistor trim picks code 0. The readings come from the grid at the corner's VDDA of 1.62 V, not at the trim's 1.8 V.
 - The follower's and driver's bandwidths and slew, C1, R and C2 are design values (replica_well and well_driver benches, loop filter cell), not fitted at the corner; they move the lock's timing, not the locked well.
 

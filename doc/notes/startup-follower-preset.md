@@ -2,7 +2,7 @@
 
 ## Failure
 
-With the supplies ramping from 0 V in 1 us, EN low, the clock starting 2.2 us after the ramp and EN rising four cycles later, the loop at tt (code 8) never started. When HOLD fell, PWR ran from 2 mV to about 0.21 V within half a microsecond while C1 and C2 were still at 0 V. The replica, briefly fast, completed early and the control cleared ACQUIRE. With the boost off and C1 at 0 V the pump's base current is nil (design note on the acquisition that ended at the floor), so C1 stayed at a few millivolts below 0 V, and only EN low could bring the boost back. The trim bench's start-up run at tt read no lock (lock count 1000) and a replica-well peak of 214 mV in the first microsecond after EN, `signoff sim signoff/globodybias.toml trim --corner tt` on the circuit without the fix.
+With the supplies ramping from 0 V in 1 us, EN low, the clock starting 2.2 us after the ramp and EN rising four cycles later, the loop at tt (code 8) never started. When HOLD fell, PWR ran from 2 mV to about 0.21 V within half a microsecond while C1 and C2 were still at 0 V. The replica, briefly fast, completed early and the control cleared ACQUIRE. With the boost off and C1 at 0 V the pump's base current is nil (design note on the acquisition that ended at the floor), so C1 stayed at a few millivolts below 0 V, and only EN low could bring the boost back. The trim bench's lock at tt, started this way, read no lock (lock count 1000) and a replica-well peak of 214 mV in the first microsecond after EN, `signoff sim signoff/globodybias.toml trim --corner tt` on the circuit without the fix.
 
 Every closed-loop bench had started from an operating point with EN low, where the follower has settled, and the power-up bench never raises EN.
 
@@ -16,7 +16,7 @@ An nfet_01v8 switch (W 0.42 um, L 0.15 um) gated by HOLD ties STAGE1 to the mirr
 
 ## Results
 
-Trim bench, start-up run (`signoff sim signoff/globodybias.toml trim --corner C` on the fixed circuit). The peaks are the highest replica well in the first microsecond after EN and the highest domain well in the first 5 us after EN.
+Trim bench, lock at the corner, which now starts from the supply ramp (`signoff sim signoff/globodybias.toml trim --corner C` on the fixed circuit). The peaks are the highest replica well in the first microsecond after EN and the highest domain well in the first 5 us after EN.
 
 | Corner | Code | Lock from enable (cycles) | Delay error | Replica-well peak | Domain-well peak |
 |---|---|---|---|---|---|
@@ -24,9 +24,15 @@ Trim bench, start-up run (`signoff sim signoff/globodybias.toml trim --corner C`
 | ss_cold | 0 | 65 | 0.42% | 13.4 mV | 366 mV |
 | ff_hot | 15 | 61 | 0.90% | 18.1 mV | 283 mV |
 
-The same bench's lock from an operating point with EN low did not move at tt (0.712% and 61 cycles with and without the switch), nor did the loop bench at tt (0.56%, 62 cycles, LOCK after 99). At half the maximum step (0.25 ns) the start-up run at tt reads 61 cycles, peaks of 15.8 and 327.2 mV, and a delay error of 0.95% against 0.74%; the lock count and the peaks hold, and the settled delay moves by 0.2 ns, as the closed-loop runs' settled delays do with the step (design review).
+LOCK rose 108 cycles after EN at ss_cold and 92 at ff_hot. A first cut ran this start as a fourth lock beside the corner's own lock from an operating point, which raised the clean-clone CI run of f7e6920 to 281.9 core-minutes, so the corner's lock itself now starts from the ramp.
+
+A lock from an operating point with EN low did not move at tt (0.712% and 61 cycles with and without the switch), nor did the loop bench at tt (0.56%, 62 cycles, LOCK after 99). At half the maximum step (0.25 ns) the start at tt reads 61 cycles, peaks of 15.8 and 327.2 mV, and a delay error of 0.95% against 0.74%; the lock count and the peaks hold, and the settled delay moves by 0.2 ns, as the closed-loop runs' settled delays do with the step (design review).
 
 Hand runs of the same start with BCLK starting as the ramp ends and EN 0.8 us after it, on the same extracted core, kept ACQUIRE high through the start at every corner. The replica's well rose by at most 46 mV at tt, 104 mV at ss_cold and 22 mV at ff_hot in the first microsecond after EN, where STAGE1 had reached 0.52 V and 0.43 V at tt and ss_cold, and C1 stood at 0.20 V, 0.39 V and 0.05 V 12 us after EN.
+
+## Review
+
+A reviewer given only the specification and a note of the change worked its cases by hand, without simulation. An EN that is already high when the bias current comes up, or through the ramp, leaves HOLD low, so the preset never acts and PWR could slew to about 0.3 V before RUN. The datasheet requires EN low while the supplies and the bias come up, and no run of that case was made. At ss, 0 C the tied node needs about 1.6 us from the tail's start to reach its level, which the hand runs with EN 0.8 us after the ramp cover. EN low for a single cycle leaves the preset short of its level, against the four cycles that the datasheet asks for. The reviewer found no fault in the switch's charge injection (about 3 mV on STAGE1), its leakage when hot, or the follower's stability, and pointed to the driver's creep below.
 
 ## What still happens
 
