@@ -193,7 +193,7 @@ Two reviewers, each given only the specification and the architecture note, trie
      - Row ``well_after_trim``
    * - The limit's window left no room at the cold lock
      - serious
-     - Limit on C1 against a bandgap reference at 390 mV; with the step-following trim target the ss die locks at 374 mV at ss_cold (code 0), 16 mV under it
+     - Limit on C1 against a bandgap reference at 390 mV; with the step-following trim target the ss die locks at 380.6 mV at ss_cold (code 0), about 10 mV under the trip point (datasheet run R4)
      - Rows ``limit_trip_point`` and ``long_code_well_range``
    * - The kill window and the precharge did not fit at ss_cold (13 ns left)
      - serious
@@ -267,7 +267,7 @@ After the replica was drawn, the trim's fixed 0.20 V target left either the ss d
      - Trim bench's end rows
    * - One sigma of well mismatch (17 mV at the budget's limit) moves the ss die past code 0 and its cold lock past the limit
      - serious
-     - The measured mismatch is smaller (7.5 mV sigma over 30 samples), so about 2 sigma is needed; the margin is stated in the architecture note and the datasheet
+     - None. The measured mismatch is smaller (7.5 mV sigma over 30 samples at tt), but the trimmed ss lock at 0 C sits only about 10 mV, about 1.3 sigma, under the limit's trip, so a slow die with mismatch can rest at the limit at 0 C with its delay long; stated in the architecture note and beside the datasheet's mismatch rows
      - Row ``well_mismatch``
    * - The gain of 10 on the step turns about 1 mV of reading error into a code at ss and at ff
      - serious
@@ -275,7 +275,7 @@ After the replica was drawn, the trim's fixed 0.20 V target left either the ss d
      - Trim tests ``target-*`` and ``mid-step``
    * - The ss lock sits 4 mV under the limit's 390 mV
      - minor
-     - Stated; the limit's 3-sigma trip spread is 8.9 mV
+     - Stated with the row above
      - Trim bench at ss_cold
    * - Tests on the three corner dies would pass a coefficient twice too large
      - minor

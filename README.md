@@ -21,15 +21,15 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| Delay error after trim, extracted core | at most 4% | 0.74% at tt (code 8), 0.42% at ss_cold (code 0), 0.90% at ff_hot (code 15) | `trim` |
+| Delay error after trim, extracted core, from CKL's rise (CKL lags the BCLK pin by the clock RC; from the pin the delay is longer by that lag) | at most 4% | 0.74% at tt (code 8), 0.42% at ss_cold (code 0), 0.90% at ff_hot (code 15) | `trim` |
 | Locked well after trim | 0.05 to 0.40 V | 197.8 mV at tt, 380.6 mV at ss_cold, 57.2 mV at ff_hot | `trim` |
 | Lock from enable, well at 0 V, supplies from 0 V in 1 us and EN four cycles after BCLK starts (stretch: 80) | at most 150 cycles | 62 at tt, 65 at ss_cold, 61 at ff_hot | `trim` |
 | LOCK rises after the lock | at most 150 cycles from EN | 99 at tt (loop), 108 at ss_cold, 92 at ff_hot | `loop`, `trim` |
-| The same three rows with the trimmed code held at the die's far end | as above | not met: tt and ss rest at the well's floor when hot, 15.49% and 30.96% short, and ff at the limit when cold, 5.20% long, none locking; tt cold meets them (0.57%, 382.83 mV, 70 cycles) | `trim` |
+| The same three rows with the trimmed code held at the die's far end, delay from CKL's rise | as above | not met: tt and ss rest at the well's floor when hot, 15.49% and 30.96% short, and ff at the limit when cold, 5.20% long, none locking; tt cold meets them (0.57%, 382.83 mV, 70 cycles) | `trim` |
 | Analog supply current, tt | at most 40 uA | 35.9 uA | `loop` |
 | Well-driver phase margin, well 0.05 and 0.40 V | at least 55 deg | 61.9 deg (ff_hot, 0.40 V) | `well_driver` |
 | Locked well mismatch before trim, sigma of 30 samples | at most 16.67 mV | 7.5 mV | `replica` |
-| Delay error at the zero-charge well, 3 sigma of 30 samples | within 4% | -0.79 to 1.30% | `replica` |
+| Delay error at the zero-charge well, from CKL's rise, 3 sigma of 30 samples | within 4% | -0.79 to 1.30% | `replica` |
 | Well ripple, 50 mV on VDDL and 20 mV on VDDA (stretch: 2 mV) | at most 4 mV | 4.55 mV at tt, 5.52 mV at ss_cold, 4.66 mV at ff_hot (worse phase, not settled); not met | `ripple` |
 | Model against transistors, locked well | at most 15 mV | see the datasheet's model table | `model` |
 | Logic bench failures, reset unknowns, routing violations | 0 | 0, 0, 0 | `logic`, `reset`, `flow` |
@@ -105,7 +105,7 @@ where READINGS holds one `code volts` line a reading. It prints the code at whic
 
 ## Simulation cost
 
-The clean-clone CI run of the commit that added the trim bench's far-end locks, d756ed0 (`.ci/run` with an empty HOME, 8 cores), was green and took 26.7 minutes; the macro's sign-off took 26.1 minutes and 186.5 core-minutes, and the three configurations 187.8 core-minutes, against an aim of 35 minutes and 150 core-minutes. The trim bench, which now runs the corner's lock and one or two far-end locks in parallel, took 22 to 24 minutes at each corner, the loop bench 18, each ripple corner about 7, each long-code run about 5 and the model bench about 5 at each corner. The clean-clone CI run of f7e6920, which added a separate lock from a supply ramp to the trim bench at each corner, was green and took 38.2 minutes and 281.9 core-minutes for the macro (283.3 for all three), with the trim bench at about 33 minutes at each corner; the commit after it starts the corner's own lock from the ramp instead, and no CI figure of that commit is recorded here. The CI run of the datasheet's commit, on another machine of the same kind and before the far-end locks, took 42.5 minutes and 248.3 core-minutes for the macro; the same benches ran faster here, so the two runs do not show what the far-end locks cost.
+The clean-clone CI run of the commit that added the trim bench's far-end locks, d756ed0 (`.ci/run` with an empty HOME, 8 cores), was green and took 26.7 minutes; the macro's sign-off took 26.1 minutes and 186.5 core-minutes, and the three configurations 187.8 core-minutes, against an aim of 35 minutes and 150 core-minutes. The trim bench, which now runs the corner's lock and one or two far-end locks in parallel, took 22 to 24 minutes at each corner, the loop bench 18, each ripple corner about 7, each long-code run about 5 and the model bench about 5 at each corner. The clean-clone CI run of f7e6920, which added a separate lock from a supply ramp to the trim bench at each corner, was green and took 38.2 minutes and 281.9 core-minutes for the macro (283.3 for all three), with the trim bench at about 33 minutes at each corner; the commit after it, 962dfd0, starts the corner's own lock from the ramp instead, and its landing CI run passed in 1089 s of wall time on the landing machine, whose core count and the sign-off's core-minutes are not on record here. The CI run of the datasheet's commit, on another machine of the same kind and before the far-end locks, took 42.5 minutes and 248.3 core-minutes for the macro; the same benches ran faster here, so the two runs do not show what the far-end locks cost.
 
 The lock indicator added seven flip-flops and their logic to the control, which acts at transistor level in every whole-macro run, so the control now has more transistors than the rest of the macro. A 10-cycle run of the whole macro at tt takes 91 s of CPU alone on the machine, 9.1 s a beat cycle against about 8 s before, but under the sign-off's parallel runs each cycle took about 17 s. The loop bench now runs 110 cycles and the trimmed lock 96, 126 and 106 at tt, ss_cold and ff_hot so that LOCK rises inside them, and the model bench adds about ten forced-well runs of the extracted core at each corner. The budget is not met, and the item `sign_off_cost` in `signoff/pending` says so.
 

@@ -68,7 +68,7 @@ EN low (through the control) holds C1, C2, PWR and VPW at 0 V, clears the synchr
 
 A trimmed die must lock within 0.05 to 0.40 V at both supply and temperature ends of its process, with the one code picked at 27 C and 0.55 V. From its cold, low-supply end to its hot, high-supply end a die needs about 0.35 to 0.47 V more well for the same delay, more than the 0.34 V between 0.05 V and the limit's trip point, and that span belongs to nfet_01v8 itself and to the domain's paths that the replica stands for. The trim's target places each die's code so that the end at its own sign-off corner holds: the ss die locks under the limit when cold and the ff die above 0.05 V when hot, and the tt die locks at 383 mV when cold, about 8 mV under the trip point. At their other ends the tt and ss dies rest at the well's floor, 15% and 31% fast when hot, and the ff die rests at the limit, 5% slow when cold. Those rows are out of reach with one code and a well of 0 to 0.40 V (design note on the trimmed dies' far ends); the trim bench holds each code at both ends and prints them.
 
-The limit compares C1 with a reference that does not follow VDDL, and blocks UP above it. The comparator gates UP continuously, so C1 stops at the trip point within the pulse and does not overshoot it by a pump step. C1 leads C2 and both wells during a ramp, and at rest the domain's well sits at C1's level plus the follower and driver offsets, so the limit holds the domain's well at or below 0.40 V if the reference plus the comparator's, follower's and driver's offsets (systematic and 3-sigma) stays at or below 0.40 V. A legal lock at ss_cold must sit below the reference minus the same offsets. If the replica's cold lock leaves no room between the two, the long-code range row stays open with its figures. The reference is a current-mode bandgap from the kit's PNP, whose output is a resistor ratio times a diode voltage and a PTAT term, so the resistor corners cancel. It is self-biased, so its start-up is shown by a bench.
+The limit compares C1 with a reference that does not follow VDDL, and blocks UP above it. The comparator gates UP continuously, so C1 stops at the trip point within the pulse and does not overshoot it by a pump step. C1 leads C2 and both wells during a ramp, and at rest the domain's well sits at C1's level plus the follower and driver offsets, so the limit holds the domain's well at or below 0.40 V if the reference plus the comparator's, follower's and driver's offsets (systematic and 3-sigma) stays at or below 0.40 V. To stay clear of the limit on every die, a lock at ss_cold would have to sit below the reference minus the same offsets and the replica's well mismatch. The trimmed ss die's does not: at 0 C it locks at 380.6 mV, about 10 mV under the trip point of 390.6 mV and about 1.3 sigma of the replica's well mismatch (7.5 mV, 30 samples at tt), so a slow die with mismatch can rest at the limit at 0 C with its delay long (datasheet, runs R1 and R4). If the replica's cold lock leaves no room between the two, the long-code range row stays open with its figures. The reference is a current-mode bandgap from the kit's PNP, whose output is a resistor ratio times a diode voltage and a PTAT term, so the resistor corners cancel. It is self-biased, so its start-up is shown by a bench.
 
 ## Supply noise and the sampled loop
 
@@ -78,7 +78,7 @@ The VDDL square wave also couples straight into the domain's well through its 2 
 
 ## Trim target
 
-The trim first aimed every die at 0.20 V at 27 C and 0.55 V. On the drawn and extracted replica the well that a trimmed die needs spans more than the window between the floor near 0 V and the limit at 390 mV: the ss die (code 1) asked for about 0.402 V at 0 C and 0.52 V, and the ff die (code 13) for about -0.007 V at 70 C and 0.58 V, so one fixed target always left one of the two outside. The step per code tells the dies apart, because the replica's delay moves least with the well on a fast die. The target is therefore 0.20 V + 10 x (step - 17.2 mV), within 0.17 to 0.25 V, and the step check narrows to 10 to 30 mV a code. The ss die then takes code 0 (374 mV when cold in the trim bench) and the ff die code 15 (57.8 mV when hot; the forced-well estimate was 35 mV). The margins are small: about 1 mV of error in either reading moves the ss die back to code 1 and the ff die to code 14, and the ss lock sits 4 mV under the limit. The change was reviewed before it was built, and the findings are in the design review.
+The trim first aimed every die at 0.20 V at 27 C and 0.55 V. On the drawn and extracted replica the well that a trimmed die needs spans more than the window between the floor near 0 V and the limit at 390 mV: the ss die (code 1) asked for about 0.402 V at 0 C and 0.52 V, and the ff die (code 13) for about -0.007 V at 70 C and 0.58 V, so one fixed target always left one of the two outside. The step per code tells the dies apart, because the replica's delay moves least with the well on a fast die. The target is therefore 0.20 V + 10 x (step - 17.2 mV), within 0.17 to 0.25 V, and the step check narrows to 10 to 30 mV a code. The ss die then takes code 0 (380.6 mV when cold in the trim bench, datasheet run R4) and the ff die code 15 (57.2 mV when hot, run R4; the forced-well estimate was 35 mV). The margins are small: about 1 mV of error in either reading moves the ss die back to code 1 and the ff die to code 14, and the ss die's margin to the limit is given under the well range and the limit. The change was reviewed before it was built, and the findings are in the design review.
 
 ## Trim readings in the benches
 

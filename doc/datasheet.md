@@ -60,27 +60,27 @@ At 27 C, VDDL 0.55 V and VDDA 1.8 V, hold EN low for at least four beat cycles, 
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `signoff run signoff/globodybias.toml` on commit c1a3a55 of 2026-12-21 (run R1), except where a row names run R2, `signoff sim signoff/globodybias.toml model --corner ss_cold` after the model bench's count over codes was corrected, or run R4, `signoff sim signoff/globodybias.toml trim --corner C` at each corner after the replica-well follower's first stage gained its preset for HOLD and the trim bench's lock at the corner began from a supply ramp. "Extracted core" means the whole macro with the replica and the level-shifter pair drawn and extracted (capacitance only) and every other block as its transistor schematic; "schematic" is a block's own bench on schematics; "model" is the real-number model fitted at the corner.
+Every figure below comes from one sign-off run, `signoff run signoff/globodybias.toml` on commit c1a3a55 of 2026-12-21 (run R1), except where a row names run R2, `signoff sim signoff/globodybias.toml model --corner ss_cold` after the model bench's count over codes was corrected, or run R4, `signoff sim signoff/globodybias.toml trim --corner C` at each corner after the replica-well follower's first stage gained its preset for HOLD and the trim bench's lock at the corner began from a supply ramp. The replica's delay, and every delay error in this datasheet, runs from CKL's rise to MUX's fall. CKL is the BCLK pin through the clock RC and lags the pin, where the replica is launched, so from the pin's rise the delay is longer by that lag. "Extracted core" means the whole macro with the replica and the level-shifter pair drawn and extracted (capacitance only) and every other block as its transistor schematic; "schematic" is a block's own bench on schematics; "model" is the real-number model fitted at the corner.
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot | Source | Run, bench |
 |---|---|---|---|---|---|---|---|
 | Trim code | trim at 27 C, 0.55 V, VDDA 1.8 V | | 8 | 0 | 15 | extracted core | R4, trim |
-| Delay error after trim | trimmed code, lock from a 0 V well, supplies from 0 V in 1 us, EN four cycles after BCLK starts | at most 4% | 0.74% | 0.42% | 0.90% | extracted core | R4, trim |
+| Delay error after trim | from CKL's rise, which lags the BCLK pin by the clock RC; trimmed code, lock from a 0 V well, supplies from 0 V in 1 us, EN four cycles after BCLK starts | at most 4% | 0.74% | 0.42% | 0.90% | extracted core | R4, trim |
 | Locked well after trim | as above | 0.05 to 0.40 V | 197.8 mV | 380.6 mV | 57.2 mV | extracted core | R4, trim |
 | Lock from enable | as above | at most 150 cycles (stretch 80) | 62 | 65 | 61 | extracted core | R4, trim |
 | LOCK rises | as above, cycles from EN | after the lock | 99 at code 8 | 108 | 92 | extracted core | R1, loop (tt); R4, trim |
-| Delay error after trim, hot end | trimmed code held at 70 C, VDDA 1.98 V, VDDL 0.58 V | at most 4% | 15.49% short | 30.96% short | the corner | extracted core | R4, trim; not met |
+| Delay error after trim, hot end | from CKL's rise; trimmed code held at 70 C, VDDA 1.98 V, VDDL 0.58 V | at most 4% | 15.49% short | 30.96% short | the corner | extracted core | R4, trim; not met |
 | Locked well after trim, hot end | as above | 0.05 to 0.40 V | 6.90 mV | 7.62 mV | the corner | extracted core | R4, trim; not met |
 | Lock from enable, hot end | as above | at most 150 cycles | no lock in 96 | no lock in 96 | the corner | extracted core | R4, trim; not met |
-| Delay error after trim, cold end | trimmed code held at 0 C, VDDA 1.62 V, VDDL 0.52 V | at most 4% | 0.57% | the corner | 5.20% long | extracted core | R4, trim; not met at ff |
+| Delay error after trim, cold end | from CKL's rise; trimmed code held at 0 C, VDDA 1.62 V, VDDL 0.52 V | at most 4% | 0.57% | the corner | 5.20% long | extracted core | R4, trim; not met at ff |
 | Locked well after trim, cold end | as above | 0.05 to 0.40 V | 382.83 mV | the corner | 388.79 mV, at the limit | extracted core | R4, trim |
 | Lock from enable, cold end | as above | at most 150 cycles | 70 | the corner | no lock in 116 | extracted core | R4, trim; not met at ff |
-| Untrimmed lock | code 8, from a 0 V well | at most 4%, 150 cycles | 0.57%, 62 cycles, LOCK at 99 | | | extracted core | R1, loop |
+| Untrimmed lock | delay from CKL's rise; code 8, from a 0 V well | at most 4%, 150 cycles | 0.57%, 62 cycles, LOCK at 99 | | | extracted core | R1, loop |
 | Analog supply current | locked | at most 40 uA | 35.9 uA | 33.5 uA | 38.8 uA | extracted core | R1, loop (tt); R4, trim |
 | Well ripple | 50 mV on VDDL, 20 mV on VDDA, 1 MHz, 5 ns edges | at most 4 mV (stretch 2 mV) | 4.55 mV | 5.52 mV | 4.66 mV | extracted core | R1, ripple; not met |
 | Well shift under that noise | mean of the well | | -32.1 mV | -36.0 mV | +13.0 mV | extracted core | R1, ripple |
 | Well mismatch before trim | sigma of 30 samples | at most 16.67 mV | 7.50 mV | | | extracted replica | R1, replica |
-| Delay error at the zero-charge well | 3 sigma of 30 samples | within 4% | -0.79 to 1.30% | | | extracted replica | R1, replica |
+| Delay error at the zero-charge well | from CKL's rise; 3 sigma of 30 samples | within 4% | -0.79 to 1.30% | | | extracted replica | R1, replica |
 | Detector and pump offset | well 0.05 and 0.40 V | at most 0.5 ns | 0.11 ns | 0.48 ns | 0.04 ns | schematic | R1, detector |
 | CKL high time | every forced well step | 99.5 to 100.5 ns | 100.02 ns | 100.03 ns | 100.03 ns | extracted core | R1, interface |
 | Path difference | zero-charge well | within 0.5 ns | 0.22 ns | 0.498 ns | -0.31 ns | extracted core | R1, interface |
@@ -95,6 +95,8 @@ Every figure below comes from one sign-off run, `signoff run signoff/globodybias
 | Highest well with code 15 | from 0.30 V, boost on, VDDL 0.52 and 0.58 V | at most 400 mV | | 357 mV | | extracted core | R1, long_code |
 | Lock timer trip | into a DN and an UP pulse | 2.8 to 8 ns | 3.7, 4.5 ns | 5.3, 6.1 ns | 3.2, 4.0 ns | schematic | R1, lock_timer |
 | Detector reset pulse | no skew | at most 2.5 ns | 1.20 ns | 2.08 ns | 0.87 ns | schematic | R1, lock_timer |
+
+The mismatch rows are at tt. At ss_cold the trimmed lock at 0 C (380.6 mV, run R4) sits about 10 mV under the limit's trip point (390.6 mV, run R1), about 1.3 sigma of the well mismatch above, so a slow die with mismatch can rest at the limit at 0 C with its delay long.
 
 ## Real-number model
 
