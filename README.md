@@ -105,7 +105,7 @@ where READINGS holds one `code volts` line a reading. It prints the code at whic
 
 ## Simulation cost
 
-The clean-clone CI run of the commit that added the trim bench's far-end locks, d756ed0 (`.ci/run` with an empty HOME, 8 cores), was green and took 26.7 minutes; the macro's sign-off took 26.1 minutes and 186.5 core-minutes, and the three configurations 187.8 core-minutes, against an aim of 35 minutes and 150 core-minutes. The trim bench, which now runs the corner's lock and one or two far-end locks in parallel, took 22 to 24 minutes at each corner, the loop bench 18, each ripple corner about 7, each long-code run about 5 and the model bench about 5 at each corner. The clean-clone CI run of f7e6920, which added a separate lock from a supply ramp to the trim bench at each corner, was green and took 38.2 minutes and 281.9 core-minutes for the macro (283.3 for all three), with the trim bench at about 33 minutes at each corner; the commit after it, 962dfd0, starts the corner's own lock from the ramp instead, and its landing CI run passed in 1089 s of wall time on the landing machine, whose core count and the sign-off's core-minutes are not on record here. The CI run of the datasheet's commit, on another machine of the same kind and before the far-end locks, took 42.5 minutes and 248.3 core-minutes for the macro; the same benches ran faster here, so the two runs do not show what the far-end locks cost.
+The clean-clone CI run of the commit that added the trim bench's far-end locks, d756ed0 (`.ci/run` with an empty HOME, 8 cores), was green and took 26.7 minutes; the macro's sign-off took 26.1 minutes and 186.5 core-minutes, and the three configurations 187.8 core-minutes, against an aim of 35 minutes and 150 core-minutes. The trim bench, which now runs the corner's lock and one or two far-end locks in parallel, took 22 to 24 minutes at each corner, the loop bench 18, each ripple corner about 7, each long-code run about 5 and the model bench about 5 at each corner. The clean-clone CI run of f7e6920, which added a separate lock from a supply ramp to the trim bench at each corner, was green and took 38.2 minutes and 281.9 core-minutes for the macro (283.3 for all three), with the trim bench at about 33 minutes at each corner; the commit after it, 962dfd0, starts the corner's own lock from the ramp instead, and the clean-clone CI run of f07f76d, which changed only documents after it, was green and took 22.6 minutes and 157.9 core-minutes for the macro (159.3 for all three), still over the aim of 150. The CI run of the datasheet's commit, on another machine of the same kind and before the far-end locks, took 42.5 minutes and 248.3 core-minutes for the macro; the same benches ran faster here, so the two runs do not show what the far-end locks cost.
 
 The lock indicator added seven flip-flops and their logic to the control, which acts at transistor level in every whole-macro run, so the control now has more transistors than the rest of the macro. A 10-cycle run of the whole macro at tt takes 91 s of CPU alone on the machine, 9.1 s a beat cycle against about 8 s before, but under the sign-off's parallel runs each cycle took about 17 s. The loop bench now runs 110 cycles and the trimmed lock 96, 126 and 106 at tt, ss_cold and ff_hot so that LOCK rises inside them, and the model bench adds about ten forced-well runs of the extracted core at each corner. The budget is not met, and the item `sign_off_cost` in `signoff/pending` says so.
 
